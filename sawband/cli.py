@@ -5,20 +5,25 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import cellbench, check, corners, design, netlist, pair, spice, tables
+from . import cellbench, check, corners, design, netlist, pair, schematic, spice, tables
 
-SCHEMATIC_CELLS = ("gm_gyrator", "negative_conductance", "gm_input", "cap_node_b", "cap_node_a")
+SCHEMATIC_CELLS = ("gm_slice", "gm_switch", "negative_conductance", "gm_input", "cap_node_b", "cap_node_a")
 
 
 def _annotate(args):
     cells = design.load(args.design)
     stale = []
-    for cell in SCHEMATIC_CELLS:
+    generated = {schematic.CELL: schematic.gyrator(*schematic.gyrator_parameters(cells))}
+    for cell in SCHEMATIC_CELLS + tuple(generated):
         path = Path(args.xschem) / f"{cell}.sch"
-        if not path.is_file():
+        if cell in generated:
+            text = path.read_text() if path.is_file() else ""
+            new = generated[cell]
+        elif not path.is_file():
             raise design.DesignError(f"{path}: no such schematic")
-        text = path.read_text()
-        new = design.annotate(text, cell, cells)
+        else:
+            text = path.read_text()
+            new = design.annotate(text, cell, cells)
         if new == text:
             print(f"annotate: {path} is up to date")
         elif args.check:

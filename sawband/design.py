@@ -131,8 +131,8 @@ def load(path=DESIGN_FILE):
                 devices[key] = device
             else:
                 params[key] = _number(table, key, cell)
-        if not devices:
-            raise DesignError(f"{path}: cell '{cell}' sizes no device")
+        if not devices and not params:
+            raise DesignError(f"{path}: cell '{cell}' is empty")
         cells[cell] = {"params": params, "devices": devices}
     if not cells:
         raise DesignError(f"{path}: no cell")
