@@ -7,6 +7,7 @@ from pathlib import Path
 
 DEVICES = ("nfet_01v8", "pfet_01v8")
 CAPACITORS = ("cap_mim_m3_1",)
+RESISTORS = {"res_xhigh_po_0p35": 0.35, "res_xhigh_po_0p69": 0.69, "res_xhigh_po_1p41": 1.41}
 DESIGN_FILE = Path("design/resonator.toml")
 
 
@@ -24,6 +25,7 @@ class Device:
     finger_w: float
     fingers: int
     binary: bool
+    copies: int = 1
 
     @property
     def w(self):
@@ -31,7 +33,7 @@ class Device:
 
     def mult(self, index):
         """Repeat count of the index-th instance."""
-        return 2 ** index if self.binary else 1
+        return self.copies * (2 ** index if self.binary else 1)
 
 
 @dataclass(frozen=True)
@@ -47,6 +49,22 @@ class Capacitor:
     def mult(self, index):
         """Repeat count of every instance: the units in parallel."""
         return self.units
+
+
+@dataclass(frozen=True)
+class Resistor:
+    cell: str
+    role: str
+    instances: tuple
+    device: str
+    l: float
+
+    @property
+    def w(self):
+        return RESISTORS[self.device]
+
+    def mult(self, index):
+        return 1
 
 
 def _number(table, key, where, kind=float):
@@ -78,11 +96,28 @@ def _capacitor(cell, role, table):
     return Capacitor(cell, role, tuple(instances), table["device"], w, l, units)
 
 
+def _resistor(cell, role, table):
+    where = f"{cell}.{role}"
+    unknown = set(table) - {"instances", "device", "l"}
+    if unknown:
+        raise DesignError(f"{where}: unknown keys {sorted(unknown)}")
+    instances = table.get("instances")
+    if not isinstance(instances, list) or not instances or \
+            not all(isinstance(name, str) and re.fullmatch(r"R\w+", name) for name in instances):
+        raise DesignError(f"{where}: 'instances' must list instance names that start with R")
+    l = _number(table, "l", where)
+    if l < 0.5:
+        raise DesignError(f"{where}: a resistor of L {l} um is under the kit minimum (0.5)")
+    return Resistor(cell, role, tuple(instances), table["device"], l)
+
+
 def _device(cell, role, table):
     where = f"{cell}.{role}"
     if table.get("device") in CAPACITORS:
         return _capacitor(cell, role, table)
-    known = {"instances", "device", "l", "finger_w", "fingers", "binary"}
+    if table.get("device") in RESISTORS:
+        return _resistor(cell, role, table)
+    known = {"instances", "device", "l", "finger_w", "fingers", "binary", "copies"}
     unknown = set(table) - known
     if unknown:
         raise DesignError(f"{where}: unknown keys {sorted(unknown)}")
@@ -103,7 +138,8 @@ def _device(cell, role, table):
     binary = table.get("binary", False)
     if not isinstance(binary, bool):
         raise DesignError(f"{where}: 'binary' must be true or false")
-    return Device(cell, role, tuple(instances), device, l, finger_w, fingers, binary)
+    copies = _number(table, "copies", where, int) if "copies" in table else 1
+    return Device(cell, role, tuple(instances), device, l, finger_w, fingers, binary, copies)
 
 
 def load(path=DESIGN_FILE):
@@ -162,6 +198,11 @@ def layout_sizes(cells):
                 lines.append(f"set {prefix}.units) {device.units}")
                 lines.append(f"set {prefix}.instances) {{{' '.join(device.instances)}}}")
                 continue
+            if isinstance(device, Resistor):
+                lines.append(f"set {prefix}.w) {_tcl_value(device.w)}")
+                lines.append(f"set {prefix}.l) {_tcl_value(device.l)}")
+                lines.append(f"set {prefix}.instances) {{{' '.join(device.instances)}}}")
+                continue
             lines.append(f"set {prefix}.l) {_tcl_value(device.l)}")
             lines.append(f"set {prefix}.finger_w) {_tcl_value(device.finger_w)}")
             lines.append(f"set {prefix}.fingers) {device.fingers}")
@@ -182,6 +223,9 @@ def annotate(schematic_text, cell, cells):
                 sizes[name] = {"W": _tcl_value(device.w), "L": _tcl_value(device.l), "MF": str(device.units),
                                "model": device.device}
                 continue
+            if isinstance(device, Resistor):
+                sizes[name] = {"L": _tcl_value(device.l), "model": device.device}
+                continue
             sizes[name] = {"W": _tcl_value(round(device.w, 6)), "L": _tcl_value(device.l),
                            "nf": str(device.fingers), "mult": str(device.mult(index)),
                            "model": device.device}
@@ -199,7 +243,7 @@ def annotate(schematic_text, cell, cells):
                 raise DesignError(f"{cell}: instance {name.group(1)} has no {key} property")
         return match.group(1) + body + "}"
 
-    text = re.sub(r"(C \{sky130_fd_pr/(?:[np]fet_01v8|cap_mim_m3_1)\.sym\} [-\d. ]+\{)([^}]*)\}", rewrite,
+    text = re.sub(r"(C \{sky130_fd_pr/(?:[np]fet_01v8|cap_mim_m3_1|res_xhigh_po_\w+)\.sym\} [-\d. ]+\{)([^}]*)\}", rewrite,
                   schematic_text)
     missing = set(sizes) - found
     if missing:
