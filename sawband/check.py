@@ -59,26 +59,25 @@ def pair_rows(root, corner="tt", codes=CODES, tables_dir=tables.TABLE_DIR):
     return rows
 
 
-def gyrator_rows(root, corner_names=("tt", "slow_hot", "fast_cold"), tables_dir=tables.TABLE_DIR):
-    """Predicted against simulated node-A admittance of the gyrator, schematic and extracted, at each corner."""
+def gyrator_rows(root, corner_names=("tt", "slow_hot", "fast_cold"), codes=gyrator.CODES,
+                 tables_dir=tables.TABLE_DIR, views=("schematic", "extracted")):
+    """Predicted against simulated node-A admittance of the gyrator at each code, view and corner."""
     root = Path(root)
     source = root / "build" / "bench" / "gyrator.spice"
     if not source.is_file():
         raise CheckError(f"no bench deck {source}; run make decks")
     deck = source.read_text()
     bias = gyrator.bench_bias(deck)
-    views = {"schematic": {cell: root / "build" / "netlist" / f"{cell}.spice"
-                           for cell in (gyrator.CELL, gyrator.CAPACITOR)},
-             "extracted": {cell: root / "build" / "extracted" / f"{cell}.spice"
-                           for cell in (gyrator.CELL, gyrator.CAPACITOR)}}
-    names = [f"{kind}_{part}_us_{int(frequency / 1e6)}" for kind in ("ya", "yp") for part in ("re", "im")
-             for frequency in gyrator.FREQUENCIES]
+    folders = {"schematic": "netlist", "extracted": "extracted"}
+    names = [f"{kind}_{part}_us_{int(frequency / 1e6)}_g{code}" for code in codes for kind in ("ya", "yp")
+             for part in ("re", "im") for frequency in gyrator.FREQUENCIES]
     rows = []
     for name in corner_names:
         corner = corners.find(name, root / corners.LIMITS_FILE)
         table_set = tables.Tables(name, root / tables_dir)
         corner_bias = dict(bias, vdd=corner.vdd)
-        for view, paths in views.items():
+        for view in views:
+            paths = {cell: root / "build" / folders[view] / f"{cell}.spice" for cell in (gyrator.CELL, gyrator.CAPACITOR)}
             for path in paths.values():
                 if not path.is_file():
                     raise CheckError(f"no {view} netlist {path}")
@@ -87,27 +86,28 @@ def gyrator_rows(root, corner_names=("tt", "slow_hot", "fast_cold"), tables_dir=
             output = spice.run(cellbench.corner_deck(deck, corner, swaps),
                                root / "build" / "check" / "gyrator" / name / view)
             figures = spice.results(output, names)
-            transconductor = netlist.subcircuit(paths[gyrator.CELL].read_text(), gyrator.CELL)
-            capacitor = netlist.subcircuit(paths[gyrator.CAPACITOR].read_text(), gyrator.CAPACITOR)
-            for frequency in gyrator.FREQUENCIES:
-                predicted = gyrator.admittance(table_set, transconductor, capacitor, corner_bias, frequency)
-                mhz = int(frequency / 1e6)
-                for figure, value, key in (("Re Y_A", predicted["free"].real, f"ya_re_us_{mhz}"),
-                                           ("Im Y_A", predicted["free"].imag, f"ya_im_us_{mhz}"),
-                                           ("G_P", predicted["grounded"].real, f"yp_re_us_{mhz}")):
-                    measured = figures[key] * 1e-6
-                    rows.append({"view": f"{view} {name}", "point": f"{mhz} MHz", "figure": figure, "unit": "uS",
-                                 "scale": 1e6, "predicted": value, "measured": measured,
-                                 "error": relative_error(value, measured)})
+            transconductor = netlist.flatten(paths[gyrator.CELL].read_text(), gyrator.CELL)
+            capacitor = netlist.flatten(paths[gyrator.CAPACITOR].read_text(), gyrator.CAPACITOR)
+            for code in codes:
+                for frequency in gyrator.FREQUENCIES:
+                    predicted = gyrator.admittance(table_set, transconductor, capacitor, corner_bias, frequency, code)
+                    mhz = int(frequency / 1e6)
+                    for figure, value, key in (("Re Y_A", predicted["free"].real, f"ya_re_us_{mhz}_g{code}"),
+                                               ("Im Y_A", predicted["free"].imag, f"ya_im_us_{mhz}_g{code}"),
+                                               ("G_P", predicted["grounded"].real, f"yp_re_us_{mhz}_g{code}")):
+                        measured = figures[key] * 1e-6
+                        rows.append({"view": f"{view} {name}", "point": f"g{code} {mhz} MHz", "figure": figure,
+                                     "unit": "uS", "scale": 1e6, "predicted": value, "measured": measured,
+                                     "error": relative_error(value, measured)})
     return rows
 
 
 def report(rows, title="check pair", tolerance=TOLERANCE):
     """Printed table and verdict of a set of rows; True when every error is within tolerance."""
     width = max(len(row["view"]) for row in rows) if rows else 10
-    lines = [f"{'view':<{width}} {'at':>8} {'figure':<7} {'tool':>10} {'ngspice':>10} {'error':>8}"]
+    lines = [f"{'view':<{width}} {'at':>14} {'figure':<7} {'tool':>10} {'ngspice':>10} {'error':>8}"]
     for row in rows:
-        lines.append(f"{row['view']:<{width}} {row['point']:>8} {row['figure']:<7} "
+        lines.append(f"{row['view']:<{width}} {row['point']:>14} {row['figure']:<7} "
                      f"{row['predicted'] * row['scale']:>10.4g} {row['measured'] * row['scale']:>10.4g} "
                      f"{100 * row['error']:>+7.2f}% {row['unit']}")
     largest = worst(rows)

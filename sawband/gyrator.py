@@ -1,13 +1,16 @@
 """Gyrator active inductor prediction from the tables."""
 
 import math
+import re
 
-from .pair import PairError, _bisect, _finger, bench_sources, device_total
+from .pair import PairError, _finger, bench_sources, device_total, solve_root
 
 CELL = "gm_gyrator"
 CAPACITOR = "cap_node_b"
 FREQUENCIES = (20e6, 25e6, 30e6)
+CODES = (0, 8, 15)
 PORTS = {"inp": ("in", 1), "inn": ("in", -1), "outp": ("out", 1), "outn": ("out", -1)}
+RAILS = ("vdd", "vss")
 
 
 def bench_bias(deck_text):
@@ -17,8 +20,17 @@ def bench_bias(deck_text):
     return values
 
 
-def _roles(cell):
-    """Transistors of the cell by role; dummies on the rails drop out."""
+def _other(device, net):
+    """The drain or source of a device that is not on net, or None when neither is."""
+    if device["d"] == net:
+        return device["s"]
+    if device["s"] == net:
+        return device["d"]
+    return None
+
+
+def plain_roles(cell):
+    """Transistors of an unsliced transconductor (the input stage) by role; dummies on the rails drop out."""
     roles = {"pair_p": [], "pair_n": [], "tail": [], "load_p": [], "load_n": []}
     for device in cell["devices"]:
         touches = {device["d"], device["s"]}
@@ -38,54 +50,138 @@ def _roles(cell):
     return roles
 
 
-def operating_point(tables, cell, bias):
-    """Gate, tail and load voltages of the transconductor with both sides at the common mode."""
+def groups(cell):
+    """Gate nets of the slice groups: the base on vtail and vload, and one group a gcode bit.
+
+    A bit's nets are found through its pass devices, which join vtail and vload to the group's gates."""
+    found = {"base": {"tail": "vtail", "load": "vload", "bit": None}}
+    for device in cell["devices"]:
+        match = re.fullmatch(r"gcode\[(\d+)\]", device["g"])
+        if not match or device["model"] != "nfet_01v8":
+            continue
+        bit = int(match.group(1))
+        for kind, source in (("tail", "vtail"), ("load", "vload")):
+            net = _other(device, source)
+            if net is not None:
+                entry = found.setdefault(bit, {"bit": bit})
+                if kind in entry and entry[kind] != net:
+                    raise PairError(f"gcode[{bit}] passes {source} to both {entry[kind]} and {net}")
+                entry[kind] = net
+    for name, entry in found.items():
+        for kind in ("tail", "load"):
+            if kind not in entry:
+                raise PairError(f"gcode[{name}] has no pass device from v{kind}")
+    return found
+
+
+def slices(cell):
+    """Every slice of the transconductor, with its group, pair devices and tail, and the loads of each group."""
+    group_of = {entry["tail"]: name for name, entry in groups(cell).items()}
+    load_group = {entry["load"]: name for name, entry in groups(cell).items()}
+    tails = {}
+    for device in cell["devices"]:
+        if device["model"] == "nfet_01v8" and device["g"] in group_of and "vss" in (device["d"], device["s"]):
+            node = _other(device, "vss")
+            if node not in RAILS:
+                tails.setdefault(node, []).append(device)
+    found = []
+    for node, tail_devices in tails.items():
+        gates = {device["g"] for device in tail_devices}
+        if len(gates) != 1:
+            raise PairError(f"the tail devices of slice node {node} have gates on {sorted(gates)}")
+        pair = {"pair_p": [], "pair_n": []}
+        for device in cell["devices"]:
+            if node in (device["d"], device["s"]):
+                side = {("inp", "outp"): "pair_p", ("inn", "outn"): "pair_n"}.get((device["g"], _other(device, node)))
+                if side:
+                    pair[side].append(device)
+        if not pair["pair_p"] or not pair["pair_n"]:
+            raise PairError(f"slice node {node} has no pair device on one side")
+        found.append({"node": node, "group": group_of[gates.pop()], "tail": tail_devices, **pair})
+    if not found:
+        raise PairError("the transconductor netlist has no slice")
+    loads = {}
+    for device in cell["devices"]:
+        if device["model"] == "pfet_01v8" and device["g"] in load_group:
+            for side, net in (("load_p", "outp"), ("load_n", "outn")):
+                if net in (device["d"], device["s"]):
+                    loads.setdefault(load_group[device["g"]], {"load_p": [], "load_n": []})[side].append(device)
+    for name in {entry["group"] for entry in found}:
+        if name not in loads or not loads[name]["load_p"] or not loads[name]["load_n"]:
+            raise PairError(f"slice group {name} has no load on one side")
+    return {"slices": found, "loads": loads}
+
+
+def on_groups(cell, code):
+    """Names of the groups that a gcode turns on."""
+    bits = [name for name in groups(cell) if name != "base"]
+    if not 0 <= code < 2 ** len(bits):
+        raise PairError(f"gcode {code} is outside 0 to {2 ** len(bits) - 1}")
+    return {"base"} | {bit for bit in bits if (code >> bit) & 1}
+
+
+def operating_point(tables, cell, bias, code):
+    """Tail gate, tail nodes and load gate of every slice at a gcode, with both sides at the common mode."""
     vdd, vcm = bias["vdd"], bias["vcm"]
-    roles = _roles(cell)
+    found = slices(cell)
     reference, reference_count = _finger(tables, bias["reference"])
-    vtail = _bisect(lambda v: reference.at(v, v)["id"] * reference_count - bias["tail"], 0.05, 1.75, "vtail")
+    vtail = solve_root(lambda v: reference.at(v, v)["id"] * reference_count - bias["tail"], 0.05, 1.75, "vtail")
+    active = on_groups(cell, code)
+    points, current = [], 0.0
+    for entry in found["slices"]:
+        gate = vtail if entry["group"] in active else 0.0
 
-    def balance(tail):
-        drive = vcm - tail
-        pair = sum(device_total(tables, roles[side], drive, drive, tail)["id"] for side in ("pair_p", "pair_n"))
-        return pair - device_total(tables, roles["tail"], vtail, tail, 0.0)["id"]
+        def balance(node):
+            drive = vcm - node
+            pair = sum(device_total(tables, entry[side], drive, drive, node)["id"] for side in ("pair_p", "pair_n"))
+            return pair - device_total(tables, entry["tail"], gate, node, 0.0)["id"]
 
-    tail = _bisect(balance, 0.01, vcm - 0.05, "the tail node")
-    current = device_total(tables, roles["pair_p"], vcm - tail, vcm - tail, tail)["id"]
-    load_vsd = vdd - vcm
-    source_gate = _bisect(lambda v: device_total(tables, roles["load_p"], v, load_vsd, 0.0)["id"] - current,
+        node = solve_root(balance, 0.01, vcm - 0.01, f"the tail node of slice {entry['node']}")
+        points.append({"node": node, "on": entry["group"] in active})
+        if entry["group"] in active:
+            current += device_total(tables, entry["pair_p"], vcm - node, vcm - node, node)["id"]
+
+    # Set the on loads to carry the pair current, as the bench's common-mode loop does
+    on_loads = [device for name in active for device in found["loads"][name]["load_p"]]
+    load_vsg = solve_root(lambda v: device_total(tables, on_loads, v, vdd - vcm, 0.0)["id"] - current,
                           0.05, 1.75, "the load gate")
-    return {"vtail": vtail, "tail": tail, "current": current, "load_vsg": source_gate, "roles": roles}
+    return {"vtail": vtail, "slices": points, "load_vsg": load_vsg, "current": current, "active": active,
+            "found": found}
 
 
-def _junctions(tables, devices, node, vdb):
+def _junctions(tables, devices, node, vdb, bias):
     total = 0.0
     for device in devices:
         table, count = _finger(tables, device)
         area, perimeter = (device["ad"], device["pd"]) if device["d"] == node else (device["as"], device["ps"])
-        edge = table.at(*device["bias"])["cjd"] * count
+        edge = table.at(*bias)["cjd"] * count
         total += tables.junction(device["model"], vdb, area, perimeter, device["w"] * device.get("m", 1.0), edge)
     return total
 
 
 def two_port(tables, cell, bias, point, omega):
-    """Half-circuit admittances y11, y12, y21, y22 of the transconductor (inputs to outputs, inverting)."""
-    vdd, vcm, tail = bias["vdd"], bias["vcm"], point["tail"]
-    roles = point["roles"]
-    drive = vcm - tail
-    pair = device_total(tables, roles["pair_p"], drive, drive, tail)
-    load = device_total(tables, roles["load_p"], point["load_vsg"], vdd - vcm, 0.0)
-    for device in roles["pair_p"]:
-        device["bias"] = (drive, drive, tail)
-    for device in roles["load_p"]:
-        device["bias"] = (point["load_vsg"], vdd - vcm, 0.0)
-    junction = _junctions(tables, roles["pair_p"], "outp", vcm) + _junctions(tables, roles["load_p"], "outp",
-                                                                            vdd - vcm)
-    y = {"in": {"in": complex(0, omega * pair["cgg"]), "out": complex(0, -omega * pair["cgd"])},
-         "out": {"in": complex(pair["gm"], -omega * pair["cdg"]),
-                 "out": complex(pair["gds"] + load["gds"], omega * (pair["cdd"] + load["cdd"] + junction))}}
+    """Half-circuit admittances y11, y12, y21, y22 of the transconductor (inputs to outputs, inverting).
 
-    # Add the wiring, seen from the positive side of each port
+    Every slice counts, on or off: an off slice has its tail and loads off and its pair still on the nodes."""
+    vdd, vcm = bias["vdd"], bias["vcm"]
+    y = {"in": {"in": 0j, "out": 0j}, "out": {"in": 0j, "out": 0j}}
+    found = point["found"]
+    for entry, state in zip(found["slices"], point["slices"]):
+        node = state["node"]
+        drive = (vcm - node, vcm - node, node)
+        pair = device_total(tables, entry["pair_p"], *drive)
+        junction = _junctions(tables, entry["pair_p"], "outp", vcm, drive)
+        y["in"]["in"] += complex(0, omega * pair["cgg"])
+        y["in"]["out"] += complex(0, -omega * pair["cgd"])
+        y["out"]["in"] += complex(pair["gm"], -omega * pair["cdg"])
+        y["out"]["out"] += complex(pair["gds"], omega * (pair["cdd"] + junction))
+    for name, loads in found["loads"].items():
+        drive = (point["load_vsg"] if name in point["active"] else 0.0, vdd - vcm, 0.0)
+        load = device_total(tables, loads["load_p"], *drive)
+        junction = _junctions(tables, loads["load_p"], "outp", vdd - vcm, drive)
+        y["out"]["out"] += complex(load["gds"], omega * (load["cdd"] + junction))
+
+    # Add the wiring, seen from the positive side of each port; inner nets are at AC ground
     for first, second, value in cell["capacitors"]:
         for near, far in ((first, second), (second, first)):
             if near in PORTS and PORTS[near][1] > 0:
@@ -111,10 +207,10 @@ def node_capacitance(tables, cell):
     return total
 
 
-def admittance(tables, transconductor, capacitor, bias, frequency):
+def admittance(tables, transconductor, capacitor, bias, frequency, code):
     """Node-A admittance of the gyrator (half circuit) with node B free, and with node B at AC ground."""
     omega = 2 * math.pi * frequency
-    point = operating_point(tables, transconductor, bias)
+    point = operating_point(tables, transconductor, bias, code)
     forward = two_port(tables, transconductor, bias, point, omega)
     feedback = forward
     node_b = forward["y22"] + feedback["y11"] + complex(0, omega * node_capacitance(tables, capacitor))

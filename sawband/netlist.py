@@ -73,6 +73,7 @@ def subcircuit(text, cell):
     lines = _logical_lines(text)
     inside = cell is None
     ports, devices, capacitors, mims, found = [], [], [], [], cell is None
+    resistors, instances = [], []
     for line in lines:
         fields = line.split()
         keyword = fields[0].lower()
@@ -114,10 +115,56 @@ def subcircuit(text, cell):
                     raise NetlistError(f"MIM {fields[0]} needs two terminals, W and L")
                 mims.append({"name": fields[0], "top": nodes[0], "bottom": nodes[1], "w": params["w"],
                              "l": params["l"], "m": params.get("m", params.get("mf", 1.0))})
+            elif model.startswith("sky130_fd_pr__res_"):
+                if len(nodes) != 4 or "l" not in params:
+                    raise NetlistError(f"resistor {fields[0]} needs three terminals and L")
+                resistors.append({"name": fields[0], "a": nodes[0], "b": nodes[1], "body": nodes[2],
+                                  "model": model.replace("sky130_fd_pr__", ""), "l": params["l"],
+                                  "m": params.get("m", params.get("mult", 1.0))})
+            elif model.startswith("sky130_fd_pr__"):
+                raise NetlistError(f"{fields[0]}: the tool does not model {model}")
+            else:
+                if params and set(params) != {"m"} or params.get("m", 1.0) != 1.0:
+                    raise NetlistError(f"{fields[0]}: an instance of {model} may carry no parameters")
+                instances.append({"name": fields[0], "nodes": nodes[:-1], "model": model})
         elif keyword.startswith("c"):
             if len(fields) < 4:
                 raise NetlistError(f"capacitor line can't be read: {line}")
             capacitors.append((fields[1], fields[2], number(fields[3])))
     if not found:
         raise NetlistError(f"the netlist has no subcircuit {cell}")
-    return {"ports": ports, "devices": devices, "capacitors": capacitors, "mims": mims}
+    return {"ports": ports, "devices": devices, "capacitors": capacitors, "mims": mims, "resistors": resistors,
+            "instances": instances}
+
+
+def flatten(text, cell, _depth=0):
+    """A subcircuit with the instances of other subcircuits of the same text expanded in place.
+
+    Inner nets and names carry the instance path, as x1/n."""
+    if _depth > 20:
+        raise NetlistError(f"subcircuits nest deeper than 20 levels at {cell}")
+    top = subcircuit(text, cell)
+    flat = {key: list(top[key]) for key in ("devices", "capacitors", "mims", "resistors")}
+    for instance in top["instances"]:
+        inner = flatten(text, instance["model"], _depth + 1)
+        if len(inner["ports"]) != len(instance["nodes"]):
+            raise NetlistError(f"{instance['name']} has {len(instance['nodes'])} nodes, but {instance['model']} "
+                               f"has {len(inner['ports'])} ports")
+        mapping = dict(zip(inner["ports"], instance["nodes"]))
+        prefix = instance["name"].lower()
+
+        def net(name):
+            return mapping.get(name, f"{prefix}/{name}")
+
+        for device in inner["devices"]:
+            flat["devices"].append(dict(device, name=f"{prefix}/{device['name']}",
+                                        **{key: net(device[key]) for key in ("d", "g", "s", "b")}))
+        for first, second, value in inner["capacitors"]:
+            flat["capacitors"].append((net(first), net(second), value))
+        for mim in inner["mims"]:
+            flat["mims"].append(dict(mim, name=f"{prefix}/{mim['name']}", top=net(mim["top"]),
+                                     bottom=net(mim["bottom"])))
+        for resistor in inner["resistors"]:
+            flat["resistors"].append(dict(resistor, name=f"{prefix}/{resistor['name']}",
+                                          **{key: net(resistor[key]) for key in ("a", "b", "body")}))
+    return {"ports": top["ports"], **flat, "instances": []}

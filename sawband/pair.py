@@ -3,6 +3,8 @@
 import math
 import re
 
+from scipy import optimize
+
 from . import netlist, relations
 
 CELL = "negative_conductance"
@@ -23,20 +25,14 @@ def _finger(tables, device):
     return tables.mos(device["model"], finger_w, device["l"]), fingers * device.get("m", 1.0)
 
 
-def _bisect(function, low, high, what, steps=50):
+def solve_root(function, low, high, what):
     """Root of a function that changes sign once between low and high."""
     value_low, value_high = function(low), function(high)
     if value_low == 0:
         return low
     if (value_low > 0) == (value_high > 0):
         raise PairError(f"no solution for {what} between {low:.4g} and {high:.4g} V")
-    for _ in range(steps):
-        middle = 0.5 * (low + high)
-        if (function(middle) > 0) == (value_low > 0):
-            low = middle
-        else:
-            high = middle
-    return 0.5 * (low + high)
+    return optimize.brentq(function, low, high, xtol=1e-9, rtol=1e-12, maxiter=200)
 
 
 def bench_sources(deck_text, current, reference):
@@ -98,11 +94,16 @@ def solve(tables, cell, bias, code):
     """Node voltages and currents of the cell at a qcode, from the tables."""
     if not 0 <= code < 2 ** BITS:
         raise PairError(f"qcode {code} is outside 0 to {2 ** BITS - 1}")
-    vdd, vcm, unit = bias["vdd"], bias["vcm"], bias["unit"]
+    vdd, vcm = bias["vdd"], bias["vcm"]
+    gate_on = bias.get("code_level", vdd)
 
-    # Set qbias from the bench's diode-connected reference
-    reference, reference_count = _finger(tables, bias["reference"])
-    qbias = _bisect(lambda v: reference.at(v, v)["id"] * reference_count - unit, 0.05, 1.75, "qbias")
+    # Set qbias from the bench's diode-connected reference, unless the bias cell gives it
+    if "qbias" in bias:
+        qbias = bias["qbias"]
+    else:
+        reference, reference_count = _finger(tables, bias["reference"])
+        qbias = solve_root(lambda v: reference.at(v, v)["id"] * reference_count - bias["unit"], 0.05, 1.75,
+                           "qbias")
 
     # Find the current of every DAC unit at a tail voltage
     bits = _dac_units(cell)
@@ -110,7 +111,7 @@ def solve(tables, cell, bias, code):
     for bit, entry in bits.items():
         if len(entry["switch"]) != len(entry["source"]):
             raise PairError(f"bit {bit} has {len(entry['switch'])} switches and {len(entry['source'])} sources")
-        gate = vdd if (code >> bit) & 1 else 0.0
+        gate = gate_on if (code >> bit) & 1 else 0.0
         for switch, source in zip(entry["switch"], entry["source"]):
             key = (gate, switch["model"], switch["w"], switch["l"], switch["nf"], switch.get("m", 1.0),
                    source["model"], source["w"], source["l"], source["nf"], source.get("m", 1.0))
@@ -128,7 +129,7 @@ def solve(tables, cell, bias, code):
             through_switch = switch_table.at(gate_drive, tail - node, node)["id"] * switch_count
             return through_source - through_switch
 
-        node = _bisect(mismatch, 0.0, tail, "a DAC unit's middle node") if tail > 0 else 0.0
+        node = solve_root(mismatch, 0.0, tail, "a DAC unit's middle node") if tail > 0 else 0.0
         return source_table.at(qbias, node)["id"] * source_count
 
     # Balance the pair current against the DAC at the tail node
@@ -141,7 +142,7 @@ def solve(tables, cell, bias, code):
         return through_pair - sum(count * unit_current(gate, switch, source, tail)
                                   for gate, switch, source, count in units)
 
-    tail = _bisect(balance, 1e-4, vcm - 0.01, "the tail node")
+    tail = solve_root(balance, 1e-4, vcm - 0.01, "the tail node")
     current = sum(count * unit_current(gate, switch, source, tail) for gate, switch, source, count in units)
     return {"qbias": qbias, "tail": tail, "current": current}
 
