@@ -589,6 +589,115 @@ proc layout::gate_stubs {row ring_top track_list} {
     return $stubs
 }
 
+# Place unit cells each with its diffusion centred on the slot's x. With the
+# diff anchor the diffusion edge that faces the routing channel lies at
+# y = edge; with the pads anchor the outer edge of the gate pads does, so that
+# devices of different widths in one row have their pads in line.
+proc layout::place_row {slots edge {anchor diff}} {
+    set placed {}
+    foreach slot $slots {
+        set name [dict get $slot cell]
+        lassign [unit $name diff] x1 y1 x2 y2
+        lassign [bbox [unit $name pads]] px1 py1 px2 py2
+        set top [expr {[unit $name gates] eq "top"}]
+        if {$anchor eq "pads"} {
+            set y [expr {$edge - ($top ? $py2 : $py1)}]
+        } else {
+            set y [expr {$edge - ($top ? $y1 : $y2)}]
+        }
+        set x [expr {[dict get $slot x] - ($x1 + $x2) / 2}]
+        set item [dict merge $slot [place [dict get $slot instance] $name $x $y]]
+        if {[llength [dict get $item nets]] != [llength [dict get $item stripes]]} {
+            error "[dict get $slot instance]: stripe nets do not match the device"
+        }
+        lappend placed $item
+    }
+    return $placed
+}
+
+# Choose for each column of a row of differential slices whether its p side
+# comes first. Columns alternate out from the middle, and every column left of
+# the middle is the mirror image of its partner on the right, so the p and n
+# devices of the row share a centroid.
+proc layout::side_order {count} {
+    set middle [expr {$count / 2}]
+    set sides {}
+    for {set column 0} {$column < $count} {incr column} {
+        set partner [expr {$count - 1 - $column}]
+        if {$column >= $partner} {
+            lappend sides [expr {($column - $middle) % 2 == 0}]
+        } else {
+            lappend sides [expr {($partner - $middle) % 2 != 0}]
+        }
+    }
+    return $sides
+}
+
+# Run each gate pad of a row whose net has a track straight to it with a
+# metal1 stub and a via. Returns a dict of net to the x of each via.
+proc layout::gate_drops {items tracks} {
+    variable stub_half
+    variable via1_pad
+    set drops [dict create]
+    foreach item $items {
+        set gate [dict get $item gate]
+        if {![dict exists $tracks $gate]} continue
+        set y [dict get $tracks $gate]
+        lassign [bbox [dict get $item pads]] px1 py1 px2 py2
+        if {$y > $py2} {
+            rect metal1 $px1 $py1 $px2 [expr {$py1 + 2 * $via1_pad}]
+            set from $py1
+        } else {
+            rect metal1 $px1 [expr {$py2 - 2 * $via1_pad}] $px2 $py2
+            set from $py2
+        }
+        set x [expr {($px1 + $px2) / 2}]
+        vwire metal1 $x $stub_half $from $y
+        via1 $x $y
+        dict lappend drops $gate $x
+    }
+    return $drops
+}
+
+# Join the gate pads of several devices with one metal1 strip, on the pad
+# side away from the diffusion, reaching out to a via pad at x if given.
+# Returns the y of the strip's centre line.
+proc layout::gate_strap {items {x {}}} {
+    variable via1_pad
+    set pads [concat {*}[lmap item $items {dict get $item pads}]]
+    lassign [bbox $pads] px1 py1 px2 py2
+    set diff [dict get [lindex $items 0] diff]
+    if {$x ne {}} {
+        set px1 [expr {min($px1, $x - $via1_pad)}]
+        set px2 [expr {max($px2, $x + $via1_pad)}]
+    }
+    if {$py1 > [lindex $diff 3]} {
+        rect metal1 $px1 $py1 $px2 [expr {$py1 + 2 * $via1_pad}]
+        return [expr {$py1 + $via1_pad}]
+    }
+    rect metal1 $px1 [expr {$py2 - 2 * $via1_pad}] $px2 $py2
+    return [expr {$py2 - $via1_pad}]
+}
+
+# Run a metal2 track along y over the given x, with a pad's margin at the ends
+proc layout::segment {y xs} {
+    variable via1_pad
+    variable via2_pad_x
+    set margin [expr {max($via1_pad, $via2_pad_x)}]
+    set xs [lsort -integer $xs]
+    hwire metal2 $y $via1_pad [expr {[lindex $xs 0] - $margin}] [expr {[lindex $xs end] + $margin}]
+}
+
+# Run a metal3 riser at x through the given y, with a via2 at each
+proc layout::riser {x ys} {
+    variable metal3_pad
+    set ys [lsort -integer $ys]
+    foreach y $ys {
+        via2 $x $y
+    }
+    vwire metal3 $x $metal3_pad [lindex $ys 0] [lindex $ys end]
+}
+
 # Lay out a node capacitor cell: its MIM array with p, n and vss ports
 proc layout::node_capacitor {top} {
     open_cell $top mim {device w l units instances}
