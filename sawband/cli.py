@@ -14,7 +14,14 @@ SCHEMATIC_CELLS = ("gm_slice", "gm_switch", "negative_conductance", "gm_input", 
 def _annotate(args):
     cells = design.load(args.design)
     stale = []
-    generated = {schematic.CELL: schematic.gyrator(*schematic.gyrator_parameters(cells))}
+    base, bits = schematic.gyrator_parameters(cells)
+    symbol = Path(args.xschem) / f"{schematic.CELL}.sym"
+    if not symbol.is_file():
+        raise design.DesignError(f"{symbol}: no such symbol")
+    if schematic.symbol_bits(symbol.read_text()) != bits:
+        raise design.DesignError(f"{symbol} has a gcode bus of {schematic.symbol_bits(symbol.read_text())} bits, "
+                                 f"but the design file asks for {bits}")
+    generated = {schematic.CELL: schematic.gyrator(base, bits)}
     for cell in SCHEMATIC_CELLS + tuple(generated):
         path = Path(args.xschem) / f"{cell}.sch"
         if cell in generated:

@@ -1,5 +1,7 @@
 """Generated schematic of the sliced gyrator."""
 
+import re
+
 from .design import DesignError
 
 CELL = "gm_gyrator"
@@ -31,6 +33,14 @@ def gyrator_parameters(cells):
     if base != int(base) or bits != int(bits):
         raise DesignError(f"{CELL}: base_slices and code_bits must be whole numbers")
     return int(base), int(bits)
+
+
+def symbol_bits(symbol_text):
+    """Width of the gcode bus pin of the gyrator symbol."""
+    match = re.findall(r"\{name=gcode\[(\d+):0\] dir=in\}", symbol_text)
+    if len(match) != 1:
+        raise DesignError(f"the {CELL} symbol has {len(match)} gcode bus pins, not one")
+    return int(match[0]) + 1
 
 
 def _instance(symbol, name, x, y, pins, nets, labels):

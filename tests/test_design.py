@@ -1,7 +1,7 @@
 # Design file, schematic annotation and layout include
 import pytest
 
-from sawband import design
+from sawband import design, schematic
 
 GOOD = """
 [gm_gyrator]
@@ -50,13 +50,15 @@ def write(tmp_path, text):
 
 def test_project_design_file_loads(root):
     cells = design.load(root / "design" / "resonator.toml")
-    assert {"gm_gyrator", "negative_conductance"} <= set(cells)
+    assert {"gm_gyrator", "gm_slice", "gm_switch", "negative_conductance", "bias"} <= set(cells)
     for entry in cells.values():
         for device in entry["devices"].values():
             if isinstance(device, design.Device):
                 assert device.w == pytest.approx(device.finger_w * device.fingers)
-            else:
+            elif isinstance(device, design.Capacitor):
                 assert device.units >= 1 and device.mult(1) == device.units
+            else:
+                assert device.w in design.RESISTORS.values() and device.mult(0) == 1
 
 
 def test_widths_and_binary_repeats(tmp_path):
@@ -124,9 +126,11 @@ def test_missing_and_garbled_files_fail(tmp_path):
 
 def test_committed_schematics_match_the_design_file(root):
     cells = design.load(root / "design" / "resonator.toml")
-    for cell in ("gm_gyrator", "negative_conductance"):
+    for cell in ("gm_slice", "gm_switch", "negative_conductance", "bias"):
         text = (root / "xschem" / f"{cell}.sch").read_text()
         assert design.annotate(text, cell, cells) == text, f"run sawband annotate for {cell}"
+    generated = schematic.gyrator(*schematic.gyrator_parameters(cells))
+    assert (root / "xschem" / "gm_gyrator.sch").read_text() == generated, "run sawband annotate for gm_gyrator"
 
 
 MIM = """
@@ -163,3 +167,71 @@ def test_bad_mim_entries_fail(tmp_path, old, new, message):
 def test_mim_just_inside_the_kit_sizes_loads(tmp_path):
     text = MIM.replace("w = 16.0", "w = 2.0").replace("l = 16.0", "l = 30.0")
     assert design.load(write(tmp_path, text))["cap_node_b"]["devices"]["mim"].w == 2.0
+
+
+COPIES = """
+[bias.sink]
+instances = ["Msink"]
+device = "nfet_01v8"
+l = 4.0
+finger_w = 2.0
+fingers = 1
+copies = 6
+
+[bias.vcm_resistor]
+instances = ["Rvcm"]
+device = "res_xhigh_po_0p69"
+l = 12.5
+"""
+
+BIAS_SCHEMATIC = """C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Msink
+L=1
+W=1
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 820 260 0 0 {name=Rvcm
+L=1
+model=res_xhigh_po_0p69
+spiceprefix=X
+mult=1}
+"""
+
+
+def test_copies_and_resistors_annotate_and_include(tmp_path):
+    cells = design.load(write(tmp_path, COPIES))
+    sink, resistor = cells["bias"]["devices"]["sink"], cells["bias"]["devices"]["vcm_resistor"]
+    assert sink.mult(0) == 6 and sink.w == 2.0
+    assert resistor.w == 0.69 and resistor.l == 12.5
+    text = design.annotate(BIAS_SCHEMATIC, "bias", cells)
+    assert "W=2\nnf=1\nmult=6\n" in text and "L=12.5\n" in text
+    include = design.layout_sizes(cells)
+    assert "set sizes(bias.sink.mult) {6}\n" in include
+    assert "set sizes(bias.vcm_resistor.w) 0.69\n" in include and "set sizes(bias.vcm_resistor.l) 12.5\n" in include
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("copies = 6", "copies = 0", "positive"),
+    ("copies = 6", "copies = 1.5", "whole number"),
+    ("l = 12.5", "l = 0.49", "kit minimum"),
+    ('instances = ["Rvcm"]', 'instances = ["Mvcm"]', "start with R"),
+    ("l = 12.5", "l = 12.5\nw = 1.0", "unknown keys"),
+])
+def test_bad_copies_and_resistors_fail(tmp_path, old, new, message):
+    assert old in COPIES
+    with pytest.raises(design.DesignError, match=message):
+        design.load(write(tmp_path, COPIES.replace(old, new, 1)))
+
+
+def test_resistor_just_inside_the_kit_minimum_loads(tmp_path):
+    cells = design.load(write(tmp_path, COPIES.replace("l = 12.5", "l = 0.5")))
+    assert cells["bias"]["devices"]["vcm_resistor"].l == 0.5
+
+
+def test_parameter_only_cell_loads_and_an_empty_cell_fails(tmp_path):
+    cells = design.load(write(tmp_path, "[gm_gyrator]\nbase_slices = 8\ncode_bits = 4\n"))
+    assert cells["gm_gyrator"]["devices"] == {} and cells["gm_gyrator"]["params"]["base_slices"] == 8
+    with pytest.raises(design.DesignError, match="is empty"):
+        design.load(write(tmp_path, "[gm_gyrator]\n"))

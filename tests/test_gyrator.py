@@ -151,10 +151,17 @@ def test_garbled_gyrator_inputs_fail(root):
     deck = (root / "build" / "bench" / "gyrator.spice").read_text()
     with pytest.raises(gyrator.PairError, match="no Itail source"):
         gyrator.bench_bias(deck.replace("Itail vdd", "* Itail vdd"))
-    cell = netlist.subcircuit((root / "build" / "netlist" / "gm_gyrator.spice").read_text(), gyrator.CELL)
-    no_load = dict(cell, devices=[device for device in cell["devices"] if device["g"] != "vload"])
-    with pytest.raises(gyrator.PairError, match="no load p device"):
-        gyrator._roles(no_load)
+    cell = netlist.flatten((root / "build" / "netlist" / "gm_gyrator.spice").read_text(), gyrator.CELL)
+    no_load = dict(cell, devices=[device for device in cell["devices"]
+                                  if not (device["g"] == "vl2" and device["model"] == "pfet_01v8"
+                                          and "outn" in (device["d"], device["s"]))])
+    with pytest.raises(gyrator.PairError, match="group 2 has no load on one side"):
+        gyrator.slices(no_load)
+    no_pass = dict(cell, devices=[device for device in cell["devices"] if device["name"] != "xswitch1/XMload_on_n"])
+    with pytest.raises(gyrator.PairError, match=r"gcode\[1\] has no pass device from vload"):
+        gyrator.groups(no_pass)
+    with pytest.raises(gyrator.PairError, match="gcode 16 is outside 0 to 15"):
+        gyrator.on_groups(cell, 16)
     table_set = tables.Tables("tt", root / tables.TABLE_DIR)
     with pytest.raises(gyrator.PairError, match="no MIM on p"):
         gyrator.node_capacitance(table_set, {"mims": [], "capacitors": []})
@@ -162,10 +169,21 @@ def test_garbled_gyrator_inputs_fail(root):
         table_set.mim(17.0, 16.0)
 
 
+def test_slices_and_groups_follow_the_design(root):
+    cell = netlist.flatten((root / "build" / "netlist" / "gm_gyrator.spice").read_text(), gyrator.CELL)
+    found = gyrator.slices(cell)
+    counts = {}
+    for entry in found["slices"]:
+        counts[entry["group"]] = counts.get(entry["group"], 0) + 1
+    print(f"slices by group: {counts}")
+    assert counts == {"base": 8, 0: 1, 1: 2, 2: 4, 3: 8}
+    assert gyrator.on_groups(cell, 0) == {"base"} and gyrator.on_groups(cell, 10) == {"base", 1, 3}
+
+
 def test_node_capacitance_counts_a_cross_capacitor_twice(root):
     table_set = tables.Tables("tt", root / tables.TABLE_DIR)
-    unit = table_set.mim(16.0, 16.0)
-    cell = {"mims": [{"top": "p", "bottom": "vss", "w": 16.0, "l": 16.0, "m": 2}],
+    unit = table_set.mim(15.0, 15.0)
+    cell = {"mims": [{"top": "p", "bottom": "vss", "w": 15.0, "l": 15.0, "m": 2}],
             "capacitors": [("p", "n", 1e-15), ("p", "vss", 3e-15), ("n", "vss", 5e-15)]}
     assert gyrator.node_capacitance(table_set, cell) == pytest.approx(2 * unit + 2e-15 + 3e-15, rel=1e-12)
 
@@ -178,13 +196,14 @@ def test_node_capacitance_counts_a_cross_capacitor_twice(root):
     (("outp", "inn", 1e-15), {"y11": 0, "y12": 0, "y21": 1, "y22": 1}),
     (("outn", "outp", 1e-15), {"y11": 0, "y12": 0, "y21": 0, "y22": 2}),
     (("inp", "vss", 1e-15), {"y11": 1, "y12": 0, "y21": 0, "y22": 0}),
+    (("outp", "xbase_3/tail", 1e-15), {"y11": 0, "y12": 0, "y21": 0, "y22": 1}),
 ])
 def test_wiring_enters_the_two_port_with_its_sign(root, capacitor, changes):
     table_set = tables.Tables("tt", root / tables.TABLE_DIR)
     deck = (root / "build" / "bench" / "gyrator.spice").read_text()
     bias = gyrator.bench_bias(deck)
-    cell = netlist.subcircuit((root / "build" / "netlist" / "gm_gyrator.spice").read_text(), gyrator.CELL)
-    point = gyrator.operating_point(table_set, cell, bias)
+    cell = netlist.flatten((root / "build" / "netlist" / "gm_gyrator.spice").read_text(), gyrator.CELL)
+    point = gyrator.operating_point(table_set, cell, bias, 8)
     plain = gyrator.two_port(table_set, cell, bias, point, OMEGA)
     wired = gyrator.two_port(table_set, dict(cell, capacitors=[capacitor]), bias, point, OMEGA)
     for key, count in changes.items():

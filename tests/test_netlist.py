@@ -57,3 +57,49 @@ def test_garbled_netlists_fail(old, new, message):
 def test_leading_continuation_fails():
     with pytest.raises(netlist.NetlistError, match="continuation"):
         netlist.subcircuit("+ W=1\n", None)
+
+
+NESTED = """* nested cells
+.subckt top a b vss
+x1 a b mid vss half
+x2 b a mid vss half
+R9 a b 1k
+.ends
+.subckt half in out tail vss
+XM1 out in tail vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1
+XR1 tail vss vss sky130_fd_pr__res_xhigh_po_0p69 L=12.5 mult=1 m=1
+C1 out inner 1f
+.ends
+"""
+
+
+def test_flatten_names_inner_nets_by_instance():
+    flat = netlist.flatten(NESTED, "top")
+    names = [device["name"] for device in flat["devices"]]
+    assert names == ["x1/XM1", "x2/XM1"]
+    first, second = flat["devices"]
+    assert (first["d"], first["g"], first["s"]) == ("b", "a", "mid")
+    assert (second["d"], second["g"], second["s"]) == ("a", "b", "mid")
+    assert flat["capacitors"] == [("b", "x1/inner", 1e-15), ("a", "x2/inner", 1e-15)]
+    assert [(r["name"], r["a"], r["b"], r["l"]) for r in flat["resistors"]] == [
+        ("x1/XR1", "mid", "vss", 12.5), ("x2/XR1", "mid", "vss", 12.5)]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("x2 b a mid vss half", "x2 b a mid half", "has 3 nodes"),
+    ("x2 b a mid vss half", "x2 b a mid vss other", "no subcircuit other"),
+    ("x2 b a mid vss half", "x2 b a mid vss half m=2", "may carry no parameters"),
+    ("XR1 tail vss vss", "XR1 tail vss", "three terminals"),
+    ("sky130_fd_pr__res_xhigh_po_0p69 L=12.5", "sky130_fd_pr__res_xhigh_po_0p69 W=1", "three terminals and L"),
+    ("XM1 out in tail vss sky130_fd_pr__nfet_01v8", "XM1 out in tail sky130_fd_pr__diode_pw2nd_05v5", "does not model"),
+])
+def test_garbled_hierarchies_fail(old, new, message):
+    assert old in NESTED
+    with pytest.raises(netlist.NetlistError, match=message):
+        netlist.flatten(NESTED.replace(old, new), "top")
+
+
+def test_a_cell_that_includes_itself_fails():
+    looped = ".subckt loop a\nx1 a loop\n.ends\n"
+    with pytest.raises(netlist.NetlistError, match="deeper than 20"):
+        netlist.flatten(looped, "loop")
