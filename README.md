@@ -37,7 +37,7 @@ You need the SKY130 PDK (`sky130A`) under `PDK_ROOT`, and these tools on `PATH`:
 | Magic | layouts, drawn by Tcl scripts with the PDK's device generators |
 | Netgen, KLayout | called by `signoff` for LVS and DRC |
 | ngspice | every simulation, in batch with one thread a run |
-| Python 3.11 or newer, pytest | the `sawband` package and its tests |
+| Python 3.11 or newer with numpy and scipy 1.12 or newer, pytest | the `sawband` package and its tests |
 
 Build every netlist, layout and table and run the sign-off:
 
