@@ -1,7 +1,8 @@
 """Large-signal transconductance of a differential pair."""
 
-import bisect
 import math
+
+import numpy as np
 
 MIN_POINTS = 3
 ANGLES = 2048
@@ -20,16 +21,14 @@ def describing_gm(voltages, currents, amplitude, angles=ANGLES):
     """
     voltages, currents = _checked_curve(voltages, currents)
     amplitude = _checked_amplitude(amplitude, voltages)
-    if not isinstance(angles, int) or angles < 16 or angles % 4:
+    if isinstance(angles, bool) or not isinstance(angles, int) or angles < 16 or angles % 4:
         raise SwingError(f"angles must be a multiple of 4 and at least 16, not {angles!r}")
 
-    # sum the in-phase fundamental over one period
-    total = 0.0
-    for step in range(angles):
-        sine = math.sin(2 * math.pi * step / angles)
-        total += _interpolate(voltages, currents, amplitude * sine) * sine
-
-    return 2 * total / angles / amplitude
+    # Take the sine term of the first harmonic over one period
+    sine = np.sin(2 * np.pi * np.arange(angles) / angles)
+    output = np.interp(amplitude * sine, voltages, currents)
+    first = np.fft.rfft(output)[1]
+    return float(-2 * first.imag / angles / amplitude)
 
 
 def _checked_curve(voltages, currents):
@@ -42,23 +41,25 @@ def _checked_curve(voltages, currents):
     if len(voltages) < MIN_POINTS:
         raise SwingError(f"the transfer curve has {len(voltages)} points, at least {MIN_POINTS} are needed")
 
-    # demand strictly rising voltages
-    for index in range(1, len(voltages)):
-        if voltages[index] <= voltages[index - 1]:
-            word = "repeated" if voltages[index] == voltages[index - 1] else "out of order"
-            raise SwingError(f"voltage {voltages[index]!r} at index {index} is {word}; "
-                             "the sweep must rise strictly")
+    # Demand strictly rising voltages
+    steps = np.diff(voltages)
+    if np.any(steps <= 0):
+        index = int(np.argmax(steps <= 0)) + 1
+        word = "repeated" if steps[index - 1] == 0 else "out of order"
+        raise SwingError(f"voltage {float(voltages[index])!r} at index {index} is {word}; the sweep must rise strictly")
     return voltages, currents
 
 
 def _floats(values, name):
     try:
-        values = [float(value) for value in values]
+        values = np.asarray(values, dtype=float)
     except (TypeError, ValueError) as error:
         raise SwingError(f"a {name} is not a number ({error})") from None
-    for index, value in enumerate(values):
-        if not math.isfinite(value):
-            raise SwingError(f"{name} {value!r} at index {index} is not finite")
+    if values.ndim != 1:
+        raise SwingError(f"the {name}s are not a list of numbers")
+    if not np.isfinite(values).all():
+        index = int(np.argmax(~np.isfinite(values)))
+        raise SwingError(f"{name} {float(values[index])!r} at index {index} is not finite")
     return values
 
 
@@ -71,13 +72,5 @@ def _checked_amplitude(amplitude, voltages):
         raise SwingError(f"amplitude {amplitude!r} must be finite and above zero")
     if -amplitude < voltages[0] or amplitude > voltages[-1]:
         raise SwingError(f"amplitude {amplitude!r} reaches outside the sweep "
-                         f"from {voltages[0]!r} to {voltages[-1]!r}")
+                         f"from {float(voltages[0])!r} to {float(voltages[-1])!r}")
     return amplitude
-
-
-def _interpolate(voltages, currents, voltage):
-    index = bisect.bisect_right(voltages, voltage)
-    index = min(max(index, 1), len(voltages) - 1)
-    low, high = voltages[index - 1], voltages[index]
-    weight = (voltage - low) / (high - low)
-    return currents[index - 1] + weight * (currents[index] - currents[index - 1])

@@ -69,3 +69,15 @@ def test_bad_amplitude_fails(amplitude):
 def test_garbled_or_missing_curve_fails(voltages, currents, message):
     with pytest.raises(SwingError, match=message):
         describing_gm(voltages, currents, 0.05)
+
+
+@pytest.mark.parametrize("angles", [12, 18, 16.0, True, "2048"])
+def test_bad_angle_count_fails(angles):
+    voltages, currents = sweep(lambda v: v)
+    with pytest.raises(SwingError, match="angles must be"):
+        describing_gm(voltages, currents, 0.1, angles=angles)
+
+
+def test_curve_that_is_not_a_list_fails():
+    with pytest.raises(SwingError, match="not a list"):
+        describing_gm(0.1, [0, 0, 0], 0.05)
