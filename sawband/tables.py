@@ -1,31 +1,49 @@
 """gm/ID tables of the kit's devices, swept in ngspice."""
 
-import bisect
-import json
 import math
 import os
+import zipfile
+import zlib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+from scipy.interpolate import NdBSpline, make_interp_spline
+from scipy.optimize import brentq
+
 from . import corners as corner_list
 from . import design, spice
 
+
+def _steps(start, stop, step):
+    return np.round(start + step * np.arange(round((stop - start) / step) + 1), 4)
+
+
 TABLE_DIR = Path("build/tables")
-VGS = [round(0.025 * step, 4) for step in range(73)]
-VDS = [round(0.05 * step, 4) for step in range(37)]
-VSB = [round(0.2 * step, 4) for step in range(7)]
+VGS_STEP = 0.025
+VGS = _steps(0.0, 1.8, VGS_STEP)
+# The currents rise from zero over a few kT/q of VDS, so the first 50 mV are swept finely.
+VDS_SEGMENTS = ((0.0, 0.05, 0.005), (0.075, 0.3, 0.025), (0.35, 1.8, 0.05))
+VDS = np.concatenate([_steps(*segment) for segment in VDS_SEGMENTS])
+VSB = _steps(0.0, 1.2, 0.2)
 MOS_QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdg", "cdd", "cdb", "cjd")
 LOG_QUANTITIES = ("id", "gm", "gds", "gmb")
-NOISE_VGS = [round(0.3 + 0.05 * step, 4) for step in range(19)]
+DRAIN_QUANTITIES = ("id", "gm", "gmb")
+# At some VGS ngspice reports a smaller capbd when the drain-bulk bias is exactly zero, so the VDS 0 row of cjd is
+# taken from the rows above it, as that of the drain quantities is.
+EXTRAPOLATED_QUANTITIES = ("id", "gm", "gmb", "cjd")
+NOISE_VGS = _steps(0.3, 1.2, 0.05)
 NOISE_VDS = 0.6
 NOISE_HZ = 25e6
-JUNCTION_VDB = [round(0.1 * step, 4) for step in range(19)]
-VARACTOR_V = [round(-1.8 + 0.1 * step, 4) for step in range(37)]
+JUNCTION_VDB = _steps(0.0, 1.8, 0.1)
+VARACTOR_V = _steps(-1.8, 1.8, 0.1)
 VARACTOR_SIZE = (5.0, 0.5)
 MIM_SIZE = (10.0, 10.0)
 RESISTOR = "sky130_fd_pr__res_xhigh_po_0p35"
 RESISTOR_SIZE = (0.35, 10.0)
+BOLTZMANN_V_PER_K = 8.617333262e-5
+EDGE = 1e-9
 
 
 class TableError(Exception):
@@ -57,10 +75,14 @@ def _probe(name, quantity, device):
     return f"@m.{name}.msky130_fd_pr__{device}[{quantity}]"
 
 
+def _polarity(device):
+    return 1 if device.startswith("n") else -1
+
+
 def mos_deck(corner, geometry):
-    """Deck that sweeps one finger over VGS and VDS at each VSB and writes one file per VSB."""
+    """Deck that sweeps one finger over VGS and VDS at each VSB, one file per VSB and VDS segment."""
     device = geometry.device
-    sign = 1 if device.startswith("n") else -1
+    sign = _polarity(device)
     model_names = {"id": "id", "gm": "gm", "gds": "gds", "gmb": "gmbs", "cgg": "cgg", "cgs": "cgs",
                    "cgd": "cgd", "cdg": "cdg", "cdd": "cdd", "cdb": "cdb", "cjd": "capbd",
                    "cgso": "cgso", "cgdo": "cgdo"}
@@ -74,9 +96,10 @@ def mos_deck(corner, geometry):
              "save " + " ".join(probes)]
     for index, vsb in enumerate(VSB):
         lines.append(f"alter vb dc = {-sign * vsb:g}")
-        lines.append(f"dc vg {sign * VGS[0]:g} {sign * VGS[-1]:g} {sign * 0.025:g} "
-                     f"vd {sign * VDS[0]:g} {sign * VDS[-1]:g} {sign * 0.05:g}")
-        lines.append(f"wrdata sweep_{index}.txt " + " ".join(probes))
+        for part, (start, stop, step) in enumerate(VDS_SEGMENTS):
+            lines.append(f"dc vg {sign * VGS[0]:g} {sign * VGS[-1]:g} {sign * VGS_STEP:g} "
+                         f"vd {sign * start:g} {sign * stop:g} {sign * step:g}")
+            lines.append(f"wrdata sweep_{index}_{part}.txt " + " ".join(probes))
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", list(model_names)
 
@@ -84,7 +107,7 @@ def mos_deck(corner, geometry):
 def noise_deck(corner, geometry):
     """Deck that gives the drain noise current density at 25 MHz over the noise subgrid."""
     device = geometry.device
-    sign = 1 if device.startswith("n") else -1
+    sign = _polarity(device)
     lines = [f"* {geometry.name} drain noise at {corner.name}", corner_list.header(corner),
              "Vg g 0 0 ac 1", f"Vd dd 0 {sign * NOISE_VDS:g}", "Vsense dd d 0", "Hsense sense 0 Vsense 1",
              f"XM1 d g 0 0 sky130_fd_pr__{device} W={geometry.finger_w:g} L={geometry.l:g} nf=1 "
@@ -151,64 +174,60 @@ def passive_deck(corner, units=(MIM_SIZE,)):
     return "\n".join(lines) + "\n"
 
 
-def _read_sweep(path, columns):
-    """Rows of a wrdata file with a scale column and the named columns."""
+def _read_sweep(path, columns, scale):
+    """Columns of a wrdata file whose scale column must hold exactly the given values."""
     if not path.is_file():
         raise TableError(f"ngspice wrote no {path}")
     lines = path.read_text().splitlines()
     if not lines or len(lines[0].split()) != len(columns) + 1:
         raise TableError(f"{path}: header has {len(lines[0].split()) if lines else 0} columns, "
                          f"expected {len(columns) + 1}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(columns) + 1:
-            raise TableError(f"{path}:{number}: {len(fields)} columns, expected {len(columns) + 1}")
-        try:
-            values = [float(field) for field in fields[1:]]
-        except ValueError:
-            raise TableError(f"{path}:{number}: a value can't be read: {line!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise TableError(f"{path}:{number}: a value is not finite")
-        rows.append(values)
-    expected = len(VGS) * len(VDS)
-    if len(rows) != expected:
-        raise TableError(f"{path}: {len(rows)} rows, expected {expected}")
-    return rows
+    try:
+        values = np.loadtxt(lines[1:], ndmin=2)
+    except ValueError as error:
+        raise TableError(f"{path}: {error}") from None
+    if values.shape[1] != len(columns) + 1:
+        raise TableError(f"{path}: {values.shape[1]} columns, expected {len(columns) + 1}")
+    if not np.isfinite(values).all():
+        raise TableError(f"{path}: a value is not finite")
+    if len(values) != len(scale):
+        raise TableError(f"{path}: {len(values)} rows, expected {len(scale)}")
+    if not np.allclose(values[:, 0], scale, rtol=0, atol=1e-6):
+        raise TableError(f"{path}: the sweep points differ from the grid")
+    return values[:, 1:]
 
 
 def _mos_table(corner, geometry, folder):
     deck, names = mos_deck(corner, geometry)
     spice.run(deck, folder)
-    data = {quantity: [] for quantity in MOS_QUANTITIES}
+    sign = _polarity(geometry.device)
+    raw = np.empty((len(VSB), len(VDS), len(VGS), len(names)))
     for index in range(len(VSB)):
-        sweep = folder / f"sweep_{index}.txt"
-        rows = _read_sweep(sweep, names)
-        sweep.unlink()
-        column = {name: position for position, name in enumerate(names)}
-        # The grid is VGS fastest, then VDS.
-        for row in rows:
-            value = {name: row[column[name]] for name in names}
-            data["id"].append(abs(value["id"]))
-            data["gm"].append(abs(value["gm"]))
-            data["gds"].append(abs(value["gds"]))
-            data["gmb"].append(abs(value["gmb"]))
-            # Overlap capacitances are reported apart from the intrinsic charges, so fold them in.
-            data["cgg"].append(value["cgg"] + value["cgso"] + value["cgdo"])
-            data["cgs"].append(-value["cgs"] + value["cgso"])
-            data["cgd"].append(-value["cgd"] + value["cgdo"])
-            data["cdg"].append(-value["cdg"] + value["cgdo"])
-            data["cdd"].append(value["cdd"] + value["cgdo"])
-            data["cdb"].append(-value["cdb"])
-            data["cjd"].append(value["cjd"])
-    return data
+        row = 0
+        for part, segment in enumerate(VDS_SEGMENTS):
+            count = len(_steps(*segment))
+            sweep = folder / f"sweep_{index}_{part}.txt"
+            values = _read_sweep(sweep, names, np.tile(sign * VGS, count))
+            sweep.unlink()
+            # The grid is VGS fastest, then VDS.
+            raw[index, row:row + count] = values.reshape(count, len(VGS), len(names))
+            row += count
+
+    # Order the axes as VGS, VDS, VSB
+    value = {name: raw[..., position].transpose(2, 1, 0) for position, name in enumerate(names)}
+    # Overlap capacitances are reported apart from the intrinsic charges, so fold them in.
+    return {"id": np.abs(value["id"]), "gm": np.abs(value["gm"]), "gds": np.abs(value["gds"]),
+            "gmb": np.abs(value["gmb"]),
+            "cgg": value["cgg"] + value["cgso"] + value["cgdo"], "cgs": -value["cgs"] + value["cgso"],
+            "cgd": -value["cgd"] + value["cgdo"], "cdg": -value["cdg"] + value["cgdo"],
+            "cdd": value["cdd"] + value["cgdo"], "cdb": -value["cdb"], "cjd": value["cjd"]}
 
 
 def _noise_table(corner, geometry, folder):
     output = spice.run(noise_deck(corner, geometry), folder)
     names = [f"noise_{index}" for index in range(len(NOISE_VGS))]
     found = spice.results(output, names)
-    return [found[name] for name in names]
+    return np.array([found[name] for name in names])
 
 
 def _passive_table(corner, folder, units=(MIM_SIZE,)):
@@ -220,28 +239,26 @@ def _passive_table(corner, folder, units=(MIM_SIZE,)):
     found = spice.results(output, names)
     junction = {}
     for kind, device in (("n", "nfet_01v8"), ("p", "pfet_01v8")):
-        zero = [found[f"j_{kind}_zero_{index}"] for index in range(len(JUNCTION_VDB))]
-        junction[device] = {
-            "area": [found[f"j_{kind}_area_{index}"] - zero[index] for index in range(len(JUNCTION_VDB))],
-            # The model counts only the perimeter beyond the gate edge (PD - W), 10 um of it here.
-            "perimeter": [(found[f"j_{kind}_edge_{index}"] - zero[index]) / 10.0
-                          for index in range(len(JUNCTION_VDB))],
-        }
+        zero, area, edge = (np.array([found[f"j_{kind}_{case}_{index}"] for index in range(len(JUNCTION_VDB))])
+                            for case in ("zero", "area", "edge"))
+        junction[f"{device}_area"] = area - zero
+        # The model counts only the perimeter beyond the gate edge (PD - W), 10 um of it here.
+        junction[f"{device}_perimeter"] = (edge - zero) / 10.0
     mim_area = MIM_SIZE[0] * MIM_SIZE[1]
     squares = RESISTOR_SIZE[1] / RESISTOR_SIZE[0]
-    return {"junction_vdb": JUNCTION_VDB, "junction": junction,
-            "varactor_v": VARACTOR_V, "varactor_size": list(VARACTOR_SIZE),
-            "varactor_c": [found[f"varactor_{index}"] for index in range(len(VARACTOR_V))],
-            "mim_f_per_um2": found["mim"] / mim_area,
-            "mim_unit_f": {_mim_key(w, l): found[f"mim_{index}"] for index, (w, l) in enumerate(units)},
-            "resistor": RESISTOR, "resistor_size": list(RESISTOR_SIZE),
-            "resistor_ohm_per_square": found["resistor"] / squares}
+    return {"junction_vdb": JUNCTION_VDB, **junction,
+            "varactor_v": VARACTOR_V, "varactor_size": np.array(VARACTOR_SIZE),
+            "varactor_c": np.array([found[f"varactor_{index}"] for index in range(len(VARACTOR_V))]),
+            "mim_f_per_um2": np.array(found["mim"] / mim_area),
+            "mim_unit_size": np.array(units, dtype=float).reshape(-1, 2),
+            "mim_unit_f": np.array([found[f"mim_{index}"] for index in range(len(units))]),
+            "resistor": np.array(RESISTOR), "resistor_size": np.array(RESISTOR_SIZE),
+            "resistor_ohm_per_square": np.array(found["resistor"] / squares)}
 
 
-def _write(path, content):
+def _write(path, arrays):
     path.parent.mkdir(parents=True, exist_ok=True)
-    text = json.dumps(content, separators=(",", ":"))
-    path.write_text(text)
+    np.savez(path, **arrays)
 
 
 def build(cells, corners, out=TABLE_DIR, work=Path("build/tables/runs"), jobs=None):
@@ -276,130 +293,183 @@ def build(cells, corners, out=TABLE_DIR, work=Path("build/tables/runs"), jobs=No
 
     for corner in corners:
         for geometry in geometries(cells):
-            table = {"corner": corner.name, "device": geometry.device, "finger_w": geometry.finger_w,
-                     "l": geometry.l, "vgs": VGS, "vds": VDS, "vsb": VSB,
-                     "data": results[("mos", corner, geometry)],
-                     "noise_vgs": NOISE_VGS, "noise_vds": NOISE_VDS, "noise_hz": NOISE_HZ,
+            table = {"corner": np.array(corner.name), "device": np.array(geometry.device),
+                     "finger_w": np.array(geometry.finger_w), "l": np.array(geometry.l),
+                     "temp": np.array(corner.temp), "vgs": VGS, "vds": VDS, "vsb": VSB,
+                     **results[("mos", corner, geometry)],
+                     "noise_vgs": NOISE_VGS, "noise_vds": np.array(NOISE_VDS), "noise_hz": np.array(NOISE_HZ),
                      "noise": results[("noise", corner, geometry)]}
-            _write(out / corner.name / f"{geometry.name}.json", table)
-        _write(out / corner.name / "passive.json", results[("passive", corner, None)])
+            _write(out / corner.name / f"{geometry.name}.npz", table)
+        _write(out / corner.name / "passive.npz", results[("passive", corner, None)])
     print(f"tables: wrote {len(tasks)} sweeps to {out}")
 
 
-def _bracket(grid, value, name):
-    """Index of the grid cell that holds value, and the fraction across it."""
-    if not grid[0] - 1e-9 <= value <= grid[-1] + 1e-9:
+def _archive(path, names):
+    """The named arrays of a table archive; a missing file or array, or a garbled file, fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"no table {path}; run sawband tables")
+    unreadable = (OSError, ValueError, EOFError, zipfile.BadZipFile, zlib.error)
+    try:
+        archive = np.load(path, allow_pickle=False)
+    except unreadable as error:
+        raise TableError(f"{path}: garbled ({error})") from None
+    if not isinstance(archive, np.lib.npyio.NpzFile):
+        raise TableError(f"{path}: garbled (a single array, not an archive)")
+    with archive:
+        missing = [name for name in names if name not in archive.files]
+        if missing:
+            raise TableError(f"{path}: missing entry {', '.join(missing)}")
+        try:
+            return {name: archive[name] for name in names}
+        except unreadable as error:
+            raise TableError(f"{path}: garbled ({error})") from None
+
+
+def _number(arrays, name, path):
+    value = arrays[name]
+    if value.shape != () or value.dtype.kind not in "iuf" or not np.isfinite(value):
+        raise TableError(f"{path}: {name} is not a finite number")
+    return float(value)
+
+
+def _vector(arrays, name, path, size=None, rising=False):
+    value = arrays[name]
+    if value.ndim != 1 or value.dtype.kind not in "iuf" or (size is not None and len(value) != size):
+        raise TableError(f"{path}: {name} has shape {value.shape}, expected ({size if size else 'n'},)")
+    if not np.isfinite(value).all():
+        raise TableError(f"{path}: {name} holds a value that is not a finite number")
+    if rising and (len(value) < 2 or np.any(np.diff(value) <= 0)):
+        raise TableError(f"{path}: {name} must rise strictly over at least two points")
+    return value.astype(float)
+
+
+def _inside(grid, value, name):
+    if not grid[0] - EDGE <= value <= grid[-1] + EDGE:
         raise TableError(f"{name} = {value:.4g} V lies outside the table ({grid[0]:g} to {grid[-1]:g} V)")
-    if len(grid) == 1:
-        return 0, 0.0
-    index = min(max(bisect.bisect_right(grid, value) - 1, 0), len(grid) - 2)
-    return index, (value - grid[index]) / (grid[index + 1] - grid[index])
+    return min(max(value, grid[0]), grid[-1])
 
 
-def _cubic(nodes, fraction):
-    """Catmull-Rom interpolation between nodes[1] and nodes[2]; ends repeat their edge node."""
-    before, low, high, after = nodes
-    return low + 0.5 * fraction * (high - before + fraction * (2 * before - 5 * low + 4 * high - after
-                                                               + fraction * (3 * (low - high) + after - before)))
+def _tensor_spline(grids, values):
+    """Interpolating tensor-product spline, cubic along every axis that has four points or more."""
+    degrees = tuple(min(3, len(grid) - 1) for grid in grids)
+    knots = []
+    for axis, (grid, degree) in enumerate(zip(grids, degrees)):
+        spline = make_interp_spline(grid, np.moveaxis(values, axis, 0), k=degree)
+        values = np.moveaxis(spline.c, 0, axis)
+        knots.append(spline.t)
+    return NdBSpline(tuple(knots), values, degrees)
 
 
-class MosTable:
-    """One finger of one device at one corner, with lookups on its bias grid."""
+class _Lookup:
+    """Bias searches shared by every lookup that has at() and vgs_range."""
 
-    def __init__(self, path):
-        path = Path(path)
-        if not path.is_file():
-            raise TableError(f"no table {path}; run sawband tables")
-        try:
-            content = json.loads(path.read_text())
-        except json.JSONDecodeError as error:
-            raise TableError(f"{path}: {error}") from None
-        try:
-            self.device, self.finger_w, self.l = content["device"], content["finger_w"], content["l"]
-            self.vgs, self.vds, self.vsb = content["vgs"], content["vds"], content["vsb"]
-            self.data = content["data"]
-            self.noise_vgs, self.noise = content["noise_vgs"], content["noise"]
-            self.noise_vds, self.noise_hz = content["noise_vds"], content["noise_hz"]
-        except (KeyError, TypeError) as error:
-            raise TableError(f"{path}: missing entry {error}") from None
-        size = len(self.vgs) * len(self.vds) * len(self.vsb)
-        for quantity in MOS_QUANTITIES:
-            values = self.data.get(quantity)
-            if not isinstance(values, list) or len(values) != size:
-                raise TableError(f"{path}: {quantity} has {len(values) if isinstance(values, list) else 0} "
-                                 f"points, expected {size}")
-            if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
-                raise TableError(f"{path}: {quantity} holds a value that is not a finite number")
-        if len(self.noise) != len(self.noise_vgs):
-            raise TableError(f"{path}: noise has {len(self.noise)} points, expected {len(self.noise_vgs)}")
-        self.path = path
-
-    def _point(self, quantity, i, j, k):
-        return self.data[quantity][(k * len(self.vds) + j) * len(self.vgs) + i]
-
-    def at(self, vgs, vds, vsb=0.0):
-        """Every quantity of one finger at a bias point (magnitudes for a pfet)."""
-        i, fi = _bracket(self.vgs, vgs, "VGS")
-        j, fj = _bracket(self.vds, vds, "VDS")
-        k, fk = _bracket(self.vsb, vsb, "VSB")
-        bias_weights = [(j + dj, k + dk, (fj if dj else 1 - fj) * (fk if dk else 1 - fk))
-                        for dj in (0, 1) for dk in (0, 1)]
-        bias_weights = [(drain, bulk, weight) for drain, bulk, weight in bias_weights if weight > 0]
-        gates = [min(max(gate, 0), len(self.vgs) - 1) for gate in (i - 1, i, i + 1, i + 2)]
-        result = {}
-        for quantity in MOS_QUANTITIES:
-            columns = [[(self._point(quantity, gate, drain, bulk), weight) for drain, bulk, weight in bias_weights]
-                       for gate in gates]
-            # Interpolate currents and conductances in log, where they are exponential in the bias, with a
-            # cubic across VGS, because a straight line between 25 mV points misses gm by over 1 %.
-            if quantity in LOG_QUANTITIES and all(value > 0 for column in columns for value, _ in column):
-                nodes = [sum(weight * math.log(value) for value, weight in column) for column in columns]
-                result[quantity] = math.exp(_cubic(nodes, fi))
-            else:
-                nodes = [sum(weight * value for value, weight in column) for column in columns]
-                result[quantity] = nodes[1] + fi * (nodes[2] - nodes[1])
-        return result
-
-    def vgs_for(self, quantity, target, vds, vsb=0.0, rising=True):
-        """VGS at which a monotonic quantity reaches target, by bisection over the table's range."""
-        low, high = self.vgs[0], self.vgs[-1]
-        value_low = self.at(low, vds, vsb)[quantity]
-        value_high = self.at(high, vds, vsb)[quantity]
-        if not min(value_low, value_high) <= target <= max(value_low, value_high):
+    def vgs_for(self, quantity, target, vds, vsb=0.0):
+        """VGS at which a monotonic quantity reaches target."""
+        low, high = self.vgs_range
+        miss = lambda vgs: self.at(vgs, vds, vsb)[quantity] - target
+        if np.sign(miss(low)) * np.sign(miss(high)) > 0:
             raise TableError(f"{quantity} = {target:.4g} is not reached between VGS {low:g} and {high:g} V "
-                             f"({self.path.name}, VDS {vds:.3g}, VSB {vsb:.3g})")
-        for _ in range(60):
-            middle = 0.5 * (low + high)
-            value = self.at(middle, vds, vsb)[quantity]
-            if (value < target) == rising:
-                low = middle
-            else:
-                high = middle
-        return 0.5 * (low + high)
+                             f"({self.name}, VDS {vds:.3g}, VSB {vsb:.3g})")
+        return brentq(miss, low, high, xtol=1e-12)
 
     def vgs_for_current(self, current, vds, vsb=0.0):
         return self.vgs_for("id", current, vds, vsb)
 
     def vgs_for_gm_id(self, gm_id, vds, vsb=0.0):
         """VGS for a gm/ID, which falls as VGS rises; searched above the weak-inversion plateau."""
-        low, high = 0.2, self.vgs[-1]
-        ratio = lambda vgs: self.at(vgs, vds, vsb)["gm"] / self.at(vgs, vds, vsb)["id"]
+        low, high = 0.2, self.vgs_range[1]
+
+        def ratio(vgs):
+            point = self.at(vgs, vds, vsb)
+            return point["gm"] / point["id"]
+
         if not ratio(high) <= gm_id <= ratio(low):
             raise TableError(f"gm/ID = {gm_id:.4g} is outside {ratio(high):.4g} to {ratio(low):.4g} "
-                             f"({self.path.name})")
-        for _ in range(60):
-            middle = 0.5 * (low + high)
-            if ratio(middle) > gm_id:
-                low = middle
-            else:
-                high = middle
-        return 0.5 * (low + high)
+                             f"({self.name})")
+        return brentq(lambda vgs: ratio(vgs) - gm_id, low, high, xtol=1e-12)
+
+
+class MosTable(_Lookup):
+    """One finger of one device at one corner, with lookups on its bias grid.
+
+    Every quantity is a tensor-product cubic spline over VGS, VDS and VSB, of the logarithm for currents and
+    conductances. ID, gm and gmb vanish at VDS 0 as 1 - exp(-VDS/Vt) does in weak inversion, so they are
+    divided by it before the spline and their VDS 0 row is extrapolated from the next four."""
+
+    SCALARS = ("device", "finger_w", "l", "temp", "noise_vds", "noise_hz")
+    ARRAYS = ("vgs", "vds", "vsb", *MOS_QUANTITIES, "noise_vgs", "noise")
+
+    def __init__(self, path):
+        path = Path(path)
+        arrays = _archive(path, self.SCALARS + self.ARRAYS)
+        if arrays["device"].dtype.kind != "U" or arrays["device"].shape != ():
+            raise TableError(f"{path}: device is not a name")
+        self.device = str(arrays["device"])
+        self.finger_w, self.l, temp = (_number(arrays, name, path) for name in ("finger_w", "l", "temp"))
+        self.noise_vds, self.noise_hz = _number(arrays, "noise_vds", path), _number(arrays, "noise_hz", path)
+        self.vgs, self.vds, self.vsb = (_vector(arrays, name, path, rising=True) for name in ("vgs", "vds", "vsb"))
+        shape = (len(self.vgs), len(self.vds), len(self.vsb))
+        data = {}
+        for quantity in MOS_QUANTITIES:
+            values = arrays[quantity]
+            if values.shape != shape or values.dtype.kind != "f":
+                raise TableError(f"{path}: {quantity} has shape {values.shape}, expected {shape}")
+            if not np.isfinite(values).all():
+                raise TableError(f"{path}: {quantity} holds a value that is not a finite number")
+            data[quantity] = values
+        self.noise_vgs = _vector(arrays, "noise_vgs", path, rising=True)
+        self.noise = _vector(arrays, "noise", path, size=len(self.noise_vgs))
+        self.path, self.name = path, path.name
+        self.vgs_range = (self.vgs[0], self.vgs[-1])
+        self.vt = BOLTZMANN_V_PER_K * (temp + 273.15)
+        self._fit(data)
+
+    def _drain_scale(self, vds):
+        return -np.expm1(-np.asarray(vds) / self.vt)
+
+    def _fit(self, data):
+        scale = self._drain_scale(self.vds)
+        planes, self.logs = [], []
+        for quantity in MOS_QUANTITIES:
+            values = np.array(data[quantity], dtype=float)
+            start = 1 if quantity in EXTRAPOLATED_QUANTITIES and self.vds[0] == 0 else 0
+            if quantity in DRAIN_QUANTITIES:
+                values[:, start:] /= scale[None, start:, None]
+            # A current or conductance that reaches zero past VDS 0 can't go in log, so it stays linear.
+            logarithmic = quantity in LOG_QUANTITIES and np.all(values[:, start:] > 0)
+            if logarithmic:
+                values[:, start:] = np.log(values[:, start:])
+            if start:
+                values[:, 0] = self._toward_zero(values[:, 1:])
+            planes.append(values)
+            self.logs.append(logarithmic)
+        self.spline = _tensor_spline((self.vgs, self.vds, self.vsb), np.stack(planes, axis=-1))
+
+    def _toward_zero(self, values):
+        """Values at VDS 0 from the polynomial through the first four VDS points above it."""
+        count = min(4, values.shape[1])
+        points = np.moveaxis(values[:, :count], 1, 0).reshape(count, -1)
+        fit = np.polynomial.polynomial.polyfit(self.vds[1:count + 1], points, count - 1)
+        return fit[0].reshape(values.shape[0], values.shape[2])
+
+    def at(self, vgs, vds, vsb=0.0):
+        """Every quantity of one finger at a bias point (magnitudes for a pfet)."""
+        vgs = _inside(self.vgs, vgs, "VGS")
+        vds = _inside(self.vds, vds, "VDS")
+        vsb = _inside(self.vsb, vsb, "VSB")
+        values = self.spline((vgs, vds, vsb))
+        scale = float(self._drain_scale(vds))
+        result = {}
+        for quantity, value, logarithmic in zip(MOS_QUANTITIES, values, self.logs):
+            value = math.exp(value) if logarithmic else float(value)
+            result[quantity] = value * scale if quantity in DRAIN_QUANTITIES else value
+        return result
 
     def noise_at(self, vgs):
         """Drain noise current density (A/rtHz) of one finger at 25 MHz, on the noise subgrid."""
-        i, fi = _bracket(self.noise_vgs, vgs, "VGS of the noise subgrid")
-        upper = self.noise[min(i + 1, len(self.noise) - 1)]
-        return self.noise[i] + fi * (upper - self.noise[i])
+        _inside(self.noise_vgs, vgs, "VGS of the noise subgrid")
+        return float(np.interp(vgs, self.noise_vgs, self.noise))
 
 
 class Tables:
@@ -414,7 +484,7 @@ class Tables:
 
     def _load(self, name):
         if name not in self._cache:
-            self._cache[name] = MosTable(self.folder / f"{name}.json")
+            self._cache[name] = MosTable(self.folder / f"{name}.npz")
         return self._cache[name]
 
     def mos(self, device, finger_w, l):
@@ -422,10 +492,10 @@ class Tables:
 
         Widths are never interpolated, because the models are binned by width."""
         exact = Geometry(device, finger_w, l).name
-        if (self.folder / f"{exact}.json").is_file():
+        if (self.folder / f"{exact}.npz").is_file():
             return self._load(exact)
         lengths = []
-        for path in self.folder.glob(f"{device}_w{finger_w:g}_l*.json"):
+        for path in self.folder.glob(f"{device}_w{finger_w:g}_l*.npz"):
             lengths.append(float(path.stem.rsplit("_l", 1)[1]))
         lower = [value for value in lengths if value < l]
         upper = [value for value in lengths if value > l]
@@ -436,43 +506,63 @@ class Tables:
                             self._load(Geometry(device, finger_w, min(upper)).name), l)
 
     def passive(self):
-        path = self.folder / "passive.json"
-        if not path.is_file():
-            raise TableError(f"no passive table {path}; run sawband tables")
-        try:
-            content = json.loads(path.read_text())
-            content["junction"]["nfet_01v8"]["area"]
-        except (json.JSONDecodeError, KeyError, TypeError) as error:
-            raise TableError(f"{path}: garbled ({error})") from None
-        return content
+        """Junction, varactor, MIM and resistor figures of the corner."""
+        path = self.folder / "passive.npz"
+        names = ("junction_vdb", "varactor_v", "varactor_size", "varactor_c", "mim_f_per_um2", "mim_unit_size",
+                 "mim_unit_f", "resistor", "resistor_size", "resistor_ohm_per_square")
+        junction_names = tuple(f"{device}_{part}" for device in design.DEVICES for part in ("area", "perimeter"))
+        arrays = _archive(path, names + junction_names)
+        vdb = _vector(arrays, "junction_vdb", path, rising=True)
+        voltages = _vector(arrays, "varactor_v", path, rising=True)
+        sizes = arrays["mim_unit_size"]
+        if sizes.ndim != 2 or sizes.shape[1] != 2 or not np.isfinite(sizes).all():
+            raise TableError(f"{path}: mim_unit_size has shape {sizes.shape}, expected (n, 2)")
+        units = _vector(arrays, "mim_unit_f", path, size=len(sizes))
+        return {"junction_vdb": vdb,
+                "junction": {device: {part: _vector(arrays, f"{device}_{part}", path, size=len(vdb))
+                                      for part in ("area", "perimeter")} for device in design.DEVICES},
+                "varactor_v": voltages, "varactor_size": _vector(arrays, "varactor_size", path, size=2),
+                "varactor_c": _vector(arrays, "varactor_c", path, size=len(voltages)),
+                "mim_f_per_um2": _number(arrays, "mim_f_per_um2", path),
+                "mim_unit_f": {_mim_key(w, l): float(value) for (w, l), value in zip(sizes, units)},
+                "resistor": str(arrays["resistor"]), "resistor_size": _vector(arrays, "resistor_size", path, size=2),
+                "resistor_ohm_per_square": _number(arrays, "resistor_ohm_per_square", path)}
 
     def junction(self, device, vdb, area, perimeter, width, edge):
         """Drain or source junction capacitance: the table's gate-edge part plus area and outer perimeter."""
         table = self.passive()
+        if device not in table["junction"]:
+            raise TableError(f"no junction table of {device}")
         grid = table["junction_vdb"]
-        i, fi = _bracket(grid, vdb, "VDB")
+        vdb = _inside(grid, vdb, "VDB")
         per = table["junction"][device]
-        upper = min(i + 1, len(grid) - 1)
-        per_area = per["area"][i] + fi * (per["area"][upper] - per["area"][i])
-        per_perimeter = per["perimeter"][i] + fi * (per["perimeter"][upper] - per["perimeter"][i])
-        return edge + per_area * area + per_perimeter * max(perimeter - width, 0.0)
+        per_area = np.interp(vdb, grid, per["area"])
+        per_perimeter = np.interp(vdb, grid, per["perimeter"])
+        return float(edge + per_area * area + per_perimeter * max(perimeter - width, 0.0))
 
     def mim(self, w, l):
         """Capacitance of one MIM unit of a tabulated size."""
-        units = self.passive().get("mim_unit_f", {})
+        units = self.passive()["mim_unit_f"]
         key = _mim_key(w, l)
         if key not in units:
             raise TableError(f"no MIM unit of {key} um in the tables (tabulated: {sorted(units) or 'none'})")
         return units[key]
 
 
-class _LengthBlend:
+class _LengthBlend(_Lookup):
     """Linear blend of two tables of one finger width at lengths either side of l."""
 
     def __init__(self, short, long, l):
         self.short, self.long = short, long
         self.weight = (l - short.l) / (long.l - short.l)
+        self.device, self.finger_w, self.l = short.device, short.finger_w, l
+        self.name = f"{short.name} and {long.name} at L {l:g}"
+        self.vgs_range = (max(short.vgs_range[0], long.vgs_range[0]), min(short.vgs_range[1], long.vgs_range[1]))
 
     def at(self, vgs, vds, vsb=0.0):
         first, second = self.short.at(vgs, vds, vsb), self.long.at(vgs, vds, vsb)
         return {key: first[key] + self.weight * (second[key] - first[key]) for key in first}
+
+    def noise_at(self, vgs):
+        first, second = self.short.noise_at(vgs), self.long.noise_at(vgs)
+        return first + self.weight * (second - first)

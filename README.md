@@ -72,12 +72,13 @@ The commands `size`, `predict` and `codes` are not built yet.
 `sawband tables` sweeps one finger of every device geometry in `design/resonator.toml` with ngspice, at the
 process, temperature and resistor and capacitor corner of each corner in `signoff/resonator.limits.toml`. The
 models come from the PDK's combined library. Each worker runs one ngspice process with one thread in its own run
-folder under `build/tables/runs`.
+folder under `build/tables/runs`. The tables are stored as numpy archives, one for each geometry at each corner
+(for example `build/tables/tt/nfet_01v8_w3_l0.5.npz`) and one of the passives (`passive.npz`).
 
 | grid | points |
 |---|---|
 | VGS | 0 to 1.8 V in 25 mV steps |
-| VDS | 0 to 1.8 V in 50 mV steps |
+| VDS | 0 to 50 mV in 5 mV steps, then to 0.3 V in 25 mV steps and to 1.8 V in 50 mV steps |
 | VSB | 0 to 1.2 V in 0.2 V steps |
 | drain noise at 25 MHz | VGS 0.3 to 1.2 V in 50 mV steps, VDS 0.6 V, VSB 0 V |
 
@@ -86,9 +87,14 @@ finger, with the overlap capacitances included. For a pfet every voltage and cur
 capacitance per area and per perimeter beyond the gate edge, the `cap_var_lvt` C-V curve (W 5 um, L 0.5 um), the
 `cap_mim_m3_1` capacitance per area and the `res_xhigh_po_0p35` resistance per drawn square are tabulated apart.
 
-A lookup interpolates across VDS and VSB and, with a cubic, across VGS (in log for currents and conductances). It
-never interpolates across finger widths, because the models are binned by width, and it blends lengths only
-between two tabulated lengths of the same finger width. A bias outside the grid is an error.
+A lookup interpolates every quantity with a tensor-product cubic spline (scipy's `NdBSpline`) across VGS, VDS and
+VSB, of the logarithm for currents and conductances. ID, gm and gmb are zero at VDS 0 and rise over a few kT/q,
+so they are divided by 1 - exp(-VDS/(kT/q)) before the spline, and their row at VDS 0 is extrapolated from the four
+rows above it. The row of the junction capacitance at VDS 0 is extrapolated too, because at some gate voltages
+ngspice reports a smaller one when the drain-bulk bias is exactly zero. The bias searches (VGS for a current or a
+gm/ID) use Brent's method. A lookup never interpolates across finger widths, because the models are binned by
+width, and it blends lengths only between two tabulated lengths of the same finger width. A bias outside the grid
+is an error, and so is a missing or garbled table.
 
 ## Pair check
 
