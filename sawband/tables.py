@@ -71,6 +71,16 @@ def geometries(cells):
     return sorted(found, key=lambda item: (item.device, item.finger_w, item.l))
 
 
+def instance_forms(cells):
+    """Finger counts of the instances of each geometry, with the single finger always among them."""
+    found = {geometry: {1} for geometry in geometries(cells)}
+    for entry in cells.values():
+        for device in entry["devices"].values():
+            if isinstance(device, design.Device):
+                found[Geometry(device.device, device.finger_w, device.l)].add(device.fingers)
+    return {geometry: tuple(sorted(fingers)) for geometry, fingers in found.items()}
+
+
 def _probe(name, quantity, device):
     return f"@m.{name}.msky130_fd_pr__{device}[{quantity}]"
 
@@ -79,18 +89,21 @@ def _polarity(device):
     return 1 if device.startswith("n") else -1
 
 
-def mos_deck(corner, geometry):
-    """Deck that sweeps one finger over VGS and VDS at each VSB, one file per VSB and VDS segment."""
+def mos_deck(corner, geometry, fingers=1):
+    """Deck that sweeps an instance over VGS and VDS at each VSB, one file per VSB and VDS segment.
+
+    The tables sweep one finger, and fingers > 1 gives the deck of a whole instance of that many fingers."""
     device = geometry.device
     sign = _polarity(device)
     model_names = {"id": "id", "gm": "gm", "gds": "gds", "gmb": "gmbs", "cgg": "cgg", "cgs": "cgs",
                    "cgd": "cgd", "cdg": "cdg", "cdd": "cdd", "cdb": "cdb", "cjd": "capbd",
                    "cgso": "cgso", "cgdo": "cgdo"}
     probes = [_probe("xm1", name, device) for name in model_names.values()]
-    lines = [f"* {geometry.name} sweep at {corner.name}", corner_list.header(corner),
+    title = geometry.name if fingers == 1 else f"{geometry.name}_nf{fingers}"
+    lines = [f"* {title} sweep at {corner.name}", corner_list.header(corner),
              "Vg g 0 0", "Vd d 0 0", "Vb b 0 0",
-             f"XM1 d g 0 b sky130_fd_pr__{device} W={geometry.finger_w:g} L={geometry.l:g} nf=1 "
-             "ad=0 as=0 pd=0 ps=0",
+             f"XM1 d g 0 b sky130_fd_pr__{device} W={geometry.finger_w * fingers:g} L={geometry.l:g} "
+             f"nf={fingers} ad=0 as=0 pd=0 ps=0",
              ".options itl1=500 itl2=200",
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              "save " + " ".join(probes)]
@@ -119,6 +132,23 @@ def noise_deck(corner, geometry):
         lines.append(f"noise v(sense) vg lin 1 {NOISE_HZ:g} {NOISE_HZ:g}")
         lines.append(f"let noise_{index} = onoise_spectrum")
         lines.append(f"print noise_{index}")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def delvto_deck(corner, forms):
+    """Deck that prints the model's threshold shift (delvto) of every instance form at zero bias.
+
+    forms is a list of (geometry, fingers). The kit sets delvto from the total width of the instance."""
+    lines = [f"* threshold shift of each instance form at {corner.name}", corner_list.header(corner),
+             "Vg g 0 0", "Vd d 0 0"]
+    for index, (geometry, fingers) in enumerate(forms):
+        lines.append(f"XF{index} d g 0 0 sky130_fd_pr__{geometry.device} W={geometry.finger_w * fingers:g} "
+                     f"L={geometry.l:g} nf={fingers} ad=0 as=0 pd=0 ps=0")
+    lines += [".options itl1=500 itl2=200", ".control", "set num_threads=1", "op"]
+    for index, (geometry, _) in enumerate(forms):
+        lines.append(f"let delvto_{index} = {_probe(f'xf{index}', 'delvto', geometry.device)}")
+        lines.append(f"print delvto_{index}")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -230,6 +260,13 @@ def _noise_table(corner, geometry, folder):
     return np.array([found[name] for name in names])
 
 
+def _delvto_table(corner, forms, folder):
+    output = spice.run(delvto_deck(corner, forms), folder)
+    names = [f"delvto_{index}" for index in range(len(forms))]
+    found = spice.results(output, names)
+    return {form: found[name] for form, name in zip(forms, names)}
+
+
 def _passive_table(corner, folder, units=(MIM_SIZE,)):
     output = spice.run(passive_deck(corner, units), folder)
     names = ["mim", "resistor"] + [f"varactor_{index}" for index in range(len(VARACTOR_V))]
@@ -265,23 +302,29 @@ def build(cells, corners, out=TABLE_DIR, work=Path("build/tables/runs"), jobs=No
     """Sweep every geometry at every corner, in parallel workers with a run folder each."""
     out, work = Path(out), Path(work)
     jobs = jobs or os.cpu_count() or 1
+    forms = instance_forms(cells)
+    form_list = [(geometry, fingers) for geometry, counts in forms.items() for fingers in counts]
     tasks = []
     for corner in corners:
-        for geometry in geometries(cells):
+        for geometry in forms:
             tasks.append(("mos", corner, geometry))
             tasks.append(("noise", corner, geometry))
+        tasks.append(("delvto", corner, None))
         tasks.append(("passive", corner, None))
     results = {}
 
     def run(task):
         kind, corner, geometry = task
-        label = f"{corner.name}/{geometry.name if geometry else 'passive'}/{kind}"
-        folder = work / corner.name / (geometry.name if geometry else "passive") / kind
+        place = geometry.name if geometry else kind
+        label = f"{corner.name}/{place}/{kind}"
+        folder = work / corner.name / place / kind
         print(f"tables: start {label}", flush=True)
         if kind == "mos":
             value = _mos_table(corner, geometry, folder)
         elif kind == "noise":
             value = _noise_table(corner, geometry, folder)
+        elif kind == "delvto":
+            value = _delvto_table(corner, form_list, folder)
         else:
             value = _passive_table(corner, folder, mim_units(cells))
         print(f"tables: done {label}", flush=True)
@@ -292,13 +335,16 @@ def build(cells, corners, out=TABLE_DIR, work=Path("build/tables/runs"), jobs=No
             results[task] = value
 
     for corner in corners:
-        for geometry in geometries(cells):
+        shifts = results[("delvto", corner, None)]
+        for geometry, fingers in forms.items():
             table = {"corner": np.array(corner.name), "device": np.array(geometry.device),
                      "finger_w": np.array(geometry.finger_w), "l": np.array(geometry.l),
                      "temp": np.array(corner.temp), "vgs": VGS, "vds": VDS, "vsb": VSB,
                      **results[("mos", corner, geometry)],
                      "noise_vgs": NOISE_VGS, "noise_vds": np.array(NOISE_VDS), "noise_hz": np.array(NOISE_HZ),
-                     "noise": results[("noise", corner, geometry)]}
+                     "noise": results[("noise", corner, geometry)],
+                     "fingers": np.array(fingers),
+                     "delvto": np.array([shifts[(geometry, count)] for count in fingers])}
             _write(out / corner.name / f"{geometry.name}.npz", table)
         _write(out / corner.name / "passive.npz", results[("passive", corner, None)])
     print(f"tables: wrote {len(tasks)} sweeps to {out}")
@@ -398,7 +444,7 @@ class MosTable(_Lookup):
     divided by it before the spline and their VDS 0 row is extrapolated from the next four."""
 
     SCALARS = ("device", "finger_w", "l", "temp", "noise_vds", "noise_hz")
-    ARRAYS = ("vgs", "vds", "vsb", *MOS_QUANTITIES, "noise_vgs", "noise")
+    ARRAYS = ("vgs", "vds", "vsb", *MOS_QUANTITIES, "noise_vgs", "noise", "fingers", "delvto")
 
     def __init__(self, path):
         path = Path(path)
@@ -420,6 +466,11 @@ class MosTable(_Lookup):
             data[quantity] = values
         self.noise_vgs = _vector(arrays, "noise_vgs", path, rising=True)
         self.noise = _vector(arrays, "noise", path, size=len(self.noise_vgs))
+        fingers = _vector(arrays, "fingers", path)
+        shifts = _vector(arrays, "delvto", path, size=len(fingers))
+        self.delvto = dict(zip(fingers.astype(int).tolist(), shifts.tolist()))
+        if 1 not in self.delvto:
+            raise TableError(f"{path}: the threshold shift of the single finger is missing")
         self.path, self.name = path, path.name
         self.vgs_range = (self.vgs[0], self.vgs[-1])
         self.vt = BOLTZMANN_V_PER_K * (temp + 273.15)
@@ -453,12 +504,13 @@ class MosTable(_Lookup):
         fit = np.polynomial.polynomial.polyfit(self.vds[1:count + 1], points, count - 1)
         return fit[0].reshape(values.shape[0], values.shape[2])
 
-    def at(self, vgs, vds, vsb=0.0):
-        """Every quantity of one finger at a bias point (magnitudes for a pfet)."""
-        vgs = _inside(self.vgs, vgs, "VGS")
+    def _values(self, vgs, vds, vsb, shift=0.0):
+        _inside(self.vgs, vgs, "VGS")
         vds = _inside(self.vds, vds, "VDS")
         vsb = _inside(self.vsb, vsb, "VSB")
-        values = self.spline((vgs, vds, vsb))
+        # A shifted finger may reach past the VGS grid by the shift, where the spline extends its end cell.
+        gate = min(max(vgs, self.vgs[0]), self.vgs[-1]) - shift
+        values = self.spline((gate, vds, vsb))
         scale = float(self._drain_scale(vds))
         result = {}
         for quantity, value, logarithmic in zip(MOS_QUANTITIES, values, self.logs):
@@ -466,10 +518,42 @@ class MosTable(_Lookup):
             result[quantity] = value * scale if quantity in DRAIN_QUANTITIES else value
         return result
 
-    def noise_at(self, vgs):
+    def at(self, vgs, vds, vsb=0.0):
+        """Every quantity of one finger at a bias point (magnitudes for a pfet)."""
+        return self._values(vgs, vds, vsb)
+
+    def noise_at(self, vgs, shift=0.0):
         """Drain noise current density (A/rtHz) of one finger at 25 MHz, on the noise subgrid."""
         _inside(self.noise_vgs, vgs, "VGS of the noise subgrid")
-        return float(np.interp(vgs, self.noise_vgs, self.noise))
+        return float(np.interp(vgs - shift, self.noise_vgs, self.noise))
+
+    def finger_of(self, fingers):
+        """One finger of an instance of that many fingers: the table moved by the difference in delvto."""
+        if fingers == 1:
+            return self
+        if fingers not in self.delvto:
+            raise TableError(f"{self.name} holds no instance of {fingers} fingers "
+                             f"(tabulated: {sorted(self.delvto)})")
+        return _FingerOf(self, fingers)
+
+
+class _FingerOf(_Lookup):
+    """One finger of a multi-finger instance, from the single-finger table and the kit's threshold shift.
+
+    delvto adds to the model's vth0, which is negative for a pfet, while the table holds magnitudes."""
+
+    def __init__(self, table, fingers):
+        self.table, self.fingers = table, fingers
+        self.device, self.finger_w, self.l, self.path = table.device, table.finger_w, table.l, table.path
+        self.name = f"{table.name} at nf {fingers}"
+        self.shift = _polarity(table.device) * (table.delvto[fingers] - table.delvto[1])
+        self.vgs_range = table.vgs_range
+
+    def at(self, vgs, vds, vsb=0.0):
+        return self.table._values(vgs, vds, vsb, self.shift)
+
+    def noise_at(self, vgs):
+        return self.table.noise_at(vgs, self.shift)
 
 
 class Tables:
@@ -487,13 +571,16 @@ class Tables:
             self._cache[name] = MosTable(self.folder / f"{name}.npz")
         return self._cache[name]
 
-    def mos(self, device, finger_w, l):
-        """Table of a finger width, at a length that is tabulated or lies between two tabulated ones.
+    def mos(self, device, finger_w, l, nf=1):
+        """Table of one finger of an instance of nf fingers, at a length that is tabulated or lies between two.
 
         Widths are never interpolated, because the models are binned by width."""
+        if isinstance(nf, bool) or not isinstance(nf, (int, float)) or not float(nf).is_integer() or nf < 1:
+            raise TableError(f"a finger count of {nf!r} is not a whole number of at least 1")
+        nf = int(nf)
         exact = Geometry(device, finger_w, l).name
         if (self.folder / f"{exact}.npz").is_file():
-            return self._load(exact)
+            return self._load(exact).finger_of(nf)
         lengths = []
         for path in self.folder.glob(f"{device}_w{finger_w:g}_l*.npz"):
             lengths.append(float(path.stem.rsplit("_l", 1)[1]))
@@ -502,8 +589,8 @@ class Tables:
         if not lower or not upper:
             raise TableError(f"no table of {device} at finger width {finger_w:g} um brackets L {l:g} um "
                              f"(tabulated lengths: {sorted(lengths) or 'none'})")
-        return _LengthBlend(self._load(Geometry(device, finger_w, max(lower)).name),
-                            self._load(Geometry(device, finger_w, min(upper)).name), l)
+        return _LengthBlend(self._load(Geometry(device, finger_w, max(lower)).name).finger_of(nf),
+                            self._load(Geometry(device, finger_w, min(upper)).name).finger_of(nf), l)
 
     def passive(self):
         """Junction, varactor, MIM and resistor figures of the corner."""

@@ -11,24 +11,26 @@ TOLERANCE = {"id": 0.01, "gm": 0.01, "gds": 0.03, "gmb": 0.02, "cgg": 0.02, "cgs
              "cdg": 0.02, "cdd": 0.05, "cdb": 0.05, "cjd": 0.02}
 CURRENT_TOLERANCE = {"id": 0.01, "gm": 0.01, "gds": 0.03}
 
-# Off-grid biases where the lookup once missed ngspice, and the forms that each corner sweeps
+# Off-grid biases where the lookup once missed ngspice, with the instance forms that each corner sweeps
 OFF_GRID = {
     "pfet_vds_near_zero": ("tt", tables.Geometry("pfet_01v8", 4.0, 1.0), (0.9961, 0.0191, 0.3030)),
     "nfet_vsb_weak_fast_cold": ("fast_cold", tables.Geometry("nfet_01v8", 3.75, 1.0), (0.1438, 0.4936, 0.2662)),
     "nfet_vsb_weak_tt": ("tt", tables.Geometry("nfet_01v8", 3.0, 0.5), (0.0819, 0.5396, 0.0472)),
     "nfet_first_vgs_cell": ("tt", tables.Geometry("nfet_01v8", 1.0, 4.0), (0.0037, 1.7869, 0.0696)),
 }
+INSTANCE = {"nfet_01v8": (0.7, 0.45, 0.0), "pfet_01v8": (0.9, 0.45, 0.0)}
 SWEPT = {
     "tt": [("pfet_01v8", 4.0, 1, 1.0), ("nfet_01v8", 3.0, 1, 0.5), ("nfet_01v8", 1.0, 1, 4.0)],
-    "fast_cold": [("nfet_01v8", 3.75, 1, 1.0)],
+    "fast_cold": [("nfet_01v8", 3.75, 1, 1.0), ("nfet_01v8", 4.0, 4, 1.0), ("pfet_01v8", 4.0, 4, 1.0)],
+    "slow_hot": [("nfet_01v8", 4.0, 4, 1.0), ("pfet_01v8", 4.0, 4, 1.0)],
 }
 
 
-def fresh_point(geometry, folder, bias=None, corner="tt"):
-    """One finger at a bias, straight from ngspice."""
+def fresh_point(geometry, folder, bias=None, corner="tt", fingers=1):
+    """One finger of an instance of that many fingers at a bias, straight from ngspice."""
     vgs, vds, vsb = bias or BIAS[geometry.device]
     sign = 1 if geometry.device.startswith("n") else -1
-    deck, names = tables.mos_deck(corners.find(corner), geometry)
+    deck, names = tables.mos_deck(corners.find(corner), geometry, fingers)
     lines = deck.splitlines()
     start = lines.index(".control")
     probe = [f"alter vg dc = {sign * vgs}", f"alter vd dc = {sign * vds}", f"alter vb dc = {-sign * vsb}", "op"]
@@ -37,7 +39,7 @@ def fresh_point(geometry, folder, bias=None, corner="tt"):
         probe += [f"let q_{name} = {probe_name}", f"print q_{name}"]
     deck = "\n".join(lines[:start + 2] + probe + [".endc", ".end"]) + "\n"
     found = spice.results(spice.run(deck, folder), [f"q_{name}" for name in names])
-    value = {name: found[f"q_{name}"] for name in names}
+    value = {name: found[f"q_{name}"] / fingers for name in names}
     return {"id": abs(value["id"]), "gm": abs(value["gm"]), "gds": abs(value["gds"]), "gmb": abs(value["gmb"]),
             "cgg": value["cgg"] + value["cgso"] + value["cgdo"], "cgs": -value["cgs"] + value["cgso"],
             "cgd": -value["cgd"] + value["cgdo"], "cdg": -value["cdg"] + value["cgdo"],
@@ -58,7 +60,7 @@ def compare(looked_up, fresh, tolerance, label):
 
 @pytest.fixture(scope="module")
 def swept(root, tmp_path_factory):
-    """Tables of the geometries that these tests need, swept into a folder of their own."""
+    """Tables of the instance forms that these tests need, swept into a folder of their own."""
     out = tmp_path_factory.mktemp("tables")
     for name, forms in SWEPT.items():
         devices = {f"d{index}": design.Device("sweep", f"d{index}", ("M1",), device, l, finger_w, fingers, False)
@@ -86,6 +88,50 @@ def test_lookup_off_the_grid(swept, tmp_path, case):
     assert not compare(looked_up, fresh, CURRENT_TOLERANCE, f"{case} {geometry.name} at {corner} {bias}")
 
 
+@pytest.mark.spice
+@pytest.mark.parametrize("corner", ["slow_hot", "fast_cold"])
+@pytest.mark.parametrize("device", ["nfet_01v8", "pfet_01v8"])
+def test_finger_of_a_four_finger_instance(swept, tmp_path, corner, device):
+    geometry = tables.Geometry(device, 4.0, 1.0)
+    bias = INSTANCE[device]
+    table_set = tables.Tables(corner, swept)
+    shifted = table_set.mos(device, 4.0, 1.0, nf=4).at(*bias)
+    plain = table_set.mos(device, 4.0, 1.0).at(*bias)
+    fresh = fresh_point(geometry, tmp_path / "run", bias, corner, fingers=4)
+    print(f"instance W 16 nf 4, threshold shift {1e3 * table_set.mos(device, 4.0, 1.0, nf=4).shift:+.3f} mV")
+    plain_missed = compare(plain, fresh, {"id": 0.005, "gm": 0.005}, f"{device} nf 1 at {corner}")
+    assert not compare(shifted, fresh, {"id": 0.01, "gm": 0.01}, f"{device} nf 4 at {corner}")
+
+    # The plain finger is a different device at this corner, so the case must see the shift
+    assert plain_missed, "the single-finger lookup already matches; the case can't see the shift"
+    for quantity in ("id", "gm"):
+        assert abs(shifted[quantity] / fresh[quantity] - 1) < 0.1 * abs(plain[quantity] / fresh[quantity] - 1)
+
+
+@pytest.mark.spice
+def test_threshold_shifts_are_stored(swept):
+    slow = tables.MosTable(swept / "slow_hot" / "nfet_01v8_w4_l1.npz")
+    typical = tables.MosTable(swept / "tt" / "pfet_01v8_w4_l1.npz")
+    print(f"slow_hot nfet W 4 L 1 delvto: {slow.delvto}")
+    # The kit's figures at slow_hot: 16.467 mV for one finger of W 4, 15.567 mV for W 16 in four fingers
+    assert slow.delvto[1] == pytest.approx(0.016467, abs=2e-6)
+    assert slow.delvto[4] == pytest.approx(0.015567, abs=2e-6)
+    assert typical.delvto == {1: 0.0}
+    with pytest.raises(tables.TableError, match="no instance of 4 fingers"):
+        tables.Tables("tt", swept).mos("pfet_01v8", 4.0, 1.0, nf=4)
+
+
+def test_instance_forms_of_the_design():
+    cells = design.load()
+    forms = tables.instance_forms(cells)
+    assert set(forms) == set(tables.geometries(cells))
+    for entry in cells.values():
+        for device in entry["devices"].values():
+            if isinstance(device, design.Device):
+                fingers = forms[tables.Geometry(device.device, device.finger_w, device.l)]
+                assert 1 in fingers and device.fingers in fingers
+
+
 VT = tables.BOLTZMANN_V_PER_K * (27 + 273.15)
 
 
@@ -100,14 +146,15 @@ def made_up(vgs, vds, vsb):
     return figures
 
 
-def small_table(tmp_path, name="nfet_01v8_w1_l0.5", l=0.5, **changes):
+def small_table(tmp_path, device="nfet_01v8", name="nfet_01v8_w1_l0.5", l=0.5, **changes):
     """A five-by-five-by-four table of made-up figures, written as sawband tables writes one."""
     vgs, vds, vsb = np.linspace(0, 0.4, 5), np.linspace(0, 0.2, 5), np.linspace(0, 0.6, 4)
     grid = np.meshgrid(vgs, vds, vsb, indexing="ij")
-    content = {"corner": np.array("tt"), "device": np.array("nfet_01v8"), "finger_w": np.array(1.0),
+    content = {"corner": np.array("tt"), "device": np.array(device), "finger_w": np.array(1.0),
                "l": np.array(l), "temp": np.array(27.0), "vgs": vgs, "vds": vds, "vsb": vsb,
                **made_up(*grid), "noise_vgs": np.array([0.3, 0.4]), "noise": np.array([1e-14, 2e-14]),
-               "noise_vds": np.array(0.6), "noise_hz": np.array(25e6)}
+               "noise_vds": np.array(0.6), "noise_hz": np.array(25e6),
+               "fingers": np.array([1, 4]), "delvto": np.array([0.010, 0.012])}
     content.update(changes)
     content = {key: value for key, value in content.items() if value is not None}
     folder = tmp_path / "tt"
@@ -162,6 +209,33 @@ def test_bias_searches_invert_the_lookup(tmp_path):
         table.vgs_for_gm_id(17.0, 0.1, 0.2)
 
 
+@pytest.mark.parametrize("device, delvto, shift", [
+    ("nfet_01v8", [0.010, 0.012], 0.002),
+    ("nfet_01v8", [0.012, 0.010], -0.002),
+    ("pfet_01v8", [-0.012, -0.011], -0.001),
+    ("pfet_01v8", [-0.011, -0.012], 0.001),
+])
+def test_instance_form_moves_the_gate(tmp_path, device, delvto, shift):
+    name = f"{device}_w1_l0.5"
+    small_table(tmp_path, device=device, name=name, delvto=np.array(delvto))
+    table_set = tables.Tables("tt", tmp_path)
+    finger, instance = table_set.mos(device, 1.0, 0.5), table_set.mos(device, 1.0, 0.5, nf=4)
+    assert instance.shift == pytest.approx(shift, abs=1e-15)
+    # A higher threshold magnitude needs more gate drive for the same figures
+    assert instance.at(0.25, 0.1, 0.2) == pytest.approx(finger.at(0.25 - shift, 0.1, 0.2), rel=1e-12)
+    assert instance.vgs_for_current(finger.at(0.2, 0.1, 0.2)["id"], 0.1, 0.2) == pytest.approx(0.2 + shift,
+                                                                                               abs=1e-9)
+    assert table_set.mos(device, 1.0, 0.5, nf=1) is finger
+
+
+@pytest.mark.parametrize("nf, message", [(2, "no instance of 2 fingers"), (0, "at least 1"),
+                                         (1.5, "whole number"), (True, "whole number")])
+def test_untabulated_instance_forms_fail(tmp_path, nf, message):
+    small_table(tmp_path)
+    with pytest.raises(tables.TableError, match=message):
+        tables.Tables("tt", tmp_path).mos("nfet_01v8", 1.0, 0.5, nf=nf)
+
+
 @pytest.mark.parametrize("changes, message", [
     ({"id": np.ones((2, 2, 2))}, "id has shape"),
     ({"noise": np.array([1e-14])}, "noise has shape"),
@@ -169,6 +243,8 @@ def test_bias_searches_invert_the_lookup(tmp_path):
     ({"vds": np.array([0.0, 0.1, 0.1, 0.15, 0.2])}, "rise strictly"),
     ({"temp": np.array("warm")}, "temp is not a finite number"),
     ({"device": np.array(1.0)}, "device is not a name"),
+    ({"fingers": np.array([4]), "delvto": np.array([0.01])}, "single finger"),
+    ({"delvto": np.array([0.01])}, "delvto has shape"),
 ])
 def test_garbled_tables_fail(tmp_path, changes, message):
     path = small_table(tmp_path, **changes)

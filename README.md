@@ -96,6 +96,18 @@ gm/ID) use Brent's method. A lookup never interpolates across finger widths, bec
 width, and it blends lengths only between two tabulated lengths of the same finger width. A bias outside the grid
 is an error, and so is a missing or garbled table.
 
+### Multi-finger instances
+
+At the slow and fast corners the kit shifts the threshold of an instance (its `delvto`) by an amount that depends
+on the total width of the instance, so an instance of several fingers is a different device from the same number
+of single fingers. At slow_hot the shift of W 16 um in four fingers is 0.9 mV smaller than that of one finger of
+4 um, and its drain current at VGS 0.7 V and VDS 0.45 V is 1 % higher. Extracted netlists hold single fingers,
+which the tables match as they are. For the devices of a schematic or a bench, `sawband tables` reads `delvto` of
+every instance form of the design file (finger width, finger count and length) from an ngspice operating point and
+stores it with the table of the finger. `Tables.mos(device, finger_w, l, nf)` then gives one finger of an instance
+of `nf` fingers, which is the finger's table moved along VGS by the difference in `delvto`. The sign is reversed
+for a pfet, whose table holds magnitudes. A finger count that the design file does not use is an error.
+
 ## Pair check
 
 `sawband check pair` solves the bias of `negative_conductance` at `qcode` 0, 8 and 15 from the tables, with the
