@@ -20,7 +20,7 @@ def _finger(tables, device):
     if fingers < 1 or abs(device["nf"] - fingers) > 1e-9:
         raise PairError(f"{device['name']} has a finger count of {device['nf']}")
     finger_w = round(device["w"] / fingers, 6)
-    return tables.mos(device["model"], finger_w, device["l"]), fingers * device.get("m", 1.0)
+    return tables.mos(device["model"], finger_w, device["l"], nf=fingers), fingers * device.get("m", 1.0)
 
 
 def _bisect(function, low, high, what, steps=50):
