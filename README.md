@@ -37,7 +37,7 @@ You need the SKY130 PDK (`sky130A`) under `PDK_ROOT`, and these tools on `PATH`:
 | Magic | layouts, drawn by Tcl scripts with the PDK's device generators |
 | Netgen, KLayout | called by `signoff` for LVS and DRC |
 | ngspice | every simulation, in batch with one thread a run |
-| Python 3.11 or newer, pytest | the `sawband` package and its tests |
+| Python 3.11 or newer with numpy and scipy 1.12 or newer, pytest | the `sawband` package and its tests |
 
 Build every netlist, layout and table and run the sign-off:
 
@@ -72,12 +72,13 @@ The commands `size`, `predict` and `codes` are not built yet.
 `sawband tables` sweeps one finger of every device geometry in `design/resonator.toml` with ngspice, at the
 process, temperature and resistor and capacitor corner of each corner in `signoff/resonator.limits.toml`. The
 models come from the PDK's combined library. Each worker runs one ngspice process with one thread in its own run
-folder under `build/tables/runs`.
+folder under `build/tables/runs`. The tables are stored as numpy archives, one for each geometry at each corner
+(for example `build/tables/tt/nfet_01v8_w3_l0.5.npz`) and one of the passives (`passive.npz`).
 
 | grid | points |
 |---|---|
 | VGS | 0 to 1.8 V in 25 mV steps |
-| VDS | 0 to 1.8 V in 50 mV steps |
+| VDS | 0 to 50 mV in 5 mV steps, then to 0.3 V in 25 mV steps and to 1.8 V in 50 mV steps |
 | VSB | 0 to 1.2 V in 0.2 V steps |
 | drain noise at 25 MHz | VGS 0.3 to 1.2 V in 50 mV steps, VDS 0.6 V, VSB 0 V |
 
@@ -86,9 +87,26 @@ finger, with the overlap capacitances included. For a pfet every voltage and cur
 capacitance per area and per perimeter beyond the gate edge, the `cap_var_lvt` C-V curve (W 5 um, L 0.5 um), the
 `cap_mim_m3_1` capacitance per area and the `res_xhigh_po_0p35` resistance per drawn square are tabulated apart.
 
-A lookup interpolates across VDS and VSB and, with a cubic, across VGS (in log for currents and conductances). It
-never interpolates across finger widths, because the models are binned by width, and it blends lengths only
-between two tabulated lengths of the same finger width. A bias outside the grid is an error.
+A lookup interpolates every quantity with a tensor-product cubic spline (scipy's `NdBSpline`) across VGS, VDS and
+VSB, of the logarithm for currents and conductances. ID, gm and gmb are zero at VDS 0 and rise over a few kT/q,
+so they are divided by 1 - exp(-VDS/(kT/q)) before the spline, and their row at VDS 0 is extrapolated from the four
+rows above it. The row of the junction capacitance at VDS 0 is extrapolated too, because at some gate voltages
+ngspice reports a smaller one when the drain-bulk bias is exactly zero. The bias searches (VGS for a current or a
+gm/ID) use Brent's method. A lookup never interpolates across finger widths, because the models are binned by
+width, and it blends lengths only between two tabulated lengths of the same finger width. A bias outside the grid
+is an error, and so is a missing or garbled table.
+
+### Multi-finger instances
+
+At the slow and fast corners the kit shifts the threshold of an instance (its `delvto`) by an amount that depends
+on the total width of the instance, so an instance of several fingers is a different device from the same number
+of single fingers. At slow_hot the shift of W 16 um in four fingers is 0.9 mV smaller than that of one finger of
+4 um, and its drain current at VGS 0.7 V and VDS 0.45 V is 1 % higher. Extracted netlists hold single fingers,
+which the tables match as they are. For the devices of a schematic or a bench, `sawband tables` reads `delvto` of
+every instance form of the design file (finger width, finger count and length) from an ngspice operating point and
+stores it with the table of the finger. `Tables.mos(device, finger_w, l, nf)` then gives one finger of an instance
+of `nf` fingers, which is the finger's table moved along VGS by the difference in `delvto`. The sign is reversed
+for a pfet, whose table holds magnitudes. A finger count that the design file does not use is an error.
 
 ## Pair check
 
