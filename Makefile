@@ -73,7 +73,7 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl build/layout/sizes.tcl | env
 # Device tables
 tables: env $(TABLES)
 
-$(TABLES): design/resonator.toml signoff/resonator.limits.toml sawband/tables.py sawband/corners.py sawband/spice.py | env
+$(TABLES): design/resonator.toml design/corners.toml signoff/resonator.limits.toml sawband/tables.py sawband/corners.py sawband/spice.py | env
 	@rm -f $@
 	$(PYTHON) -m sawband tables $(if $(JOBS),--jobs $(JOBS))
 	@touch $@

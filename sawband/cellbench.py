@@ -5,19 +5,35 @@ from pathlib import Path
 
 from . import corners, spice
 
+GYRATOR_CODES = (0, 8, 15)
 BENCHES = {
     "gm_gyrator_cell": {
         "cell": "gm_gyrator",
-        "rows": [(f"y21_mag_us_{f}", f"abs(y21) at {f} MHz", "uS") for f in (20, 25, 30)]
-        + [(f"y21_phase_deg_{f}", f"phase of y21 at {f} MHz", "deg") for f in (20, 25, 30)]
-        + [(f"y22_re_us_{f}", f"Re(y22) at {f} MHz", "uS") for f in (20, 25, 30)]
-        + [(f"y22_c_ff_{f}", f"Im(y22)/omega at {f} MHz", "fF") for f in (20, 25, 30)],
+        "corners": ("tt", "slow_hot", "fast_cold"),
+        "rows": [row for code in GYRATOR_CODES for row in (
+            (f"y21_mag_us_g{code}", f"abs(y21) at 25 MHz, gcode {code}", "uS"),
+            (f"y21_phase_deg_g{code}", f"phase of y21 at 25 MHz, gcode {code}", "deg"),
+            (f"y22_re_us_g{code}", f"Re(y22) at 25 MHz, gcode {code}", "uS"),
+            (f"y22_c_ff_g{code}", f"output capacitance, gcode {code}", "fF"),
+            (f"y11_c_ff_g{code}", f"input capacitance, gcode {code}", "fF"),
+            (f"slice_ua_g{code}", f"tail current of one slice, gcode {code}", "uA"))],
     },
     "negative_conductance_cell": {
         "cell": "negative_conductance",
+        "corners": ("tt",),
         "rows": [(f"gn_us_q{q}", f"G_n at 25 MHz, qcode {q}", "uS") for q in (0, 8, 15)]
         + [(f"cn_ff_q{q}", f"C_n at 25 MHz, qcode {q}", "fF") for q in (0, 8, 15)]
         + [(f"gn_lf_us_q{q}", f"G_n at 100 kHz, qcode {q}", "uS") for q in (0, 8, 15)],
+    },
+    "bias_cell": {
+        "cell": "bias",
+        "corners": ("tt", "slow_hot", "fast_cold", "ss_cold"),
+        "rows": [("vcm_v", "vcm", "V"), ("vtail_gyrator_v", "slice tail gate", "V"),
+                 ("vtail_input_v", "input tail gate", "V"), ("qbias_v", "qbias", "V"),
+                 ("slice_ua", "tail current of one gyrator slice", "uA"),
+                 ("input_tail_ua", "input stage tail current", "uA"),
+                 ("dac_unit_na", "negative-conductance DAC unit", "nA"),
+                 ("idd_ua", "bias supply current, reference included", "uA")],
     },
 }
 
@@ -70,24 +86,23 @@ def corner_deck(bench_text, corner, extracted=None):
     return "\n".join([lines[0], corners.header(corner)] + lines[1:]) + "\n"
 
 
-def run(bench, root, work, process="tt"):
-    """Figures of a bench on the schematic and on the extracted netlist: {view: {name: value}}."""
+def run(bench, root, work, corner="tt"):
+    """Figures of a bench at a corner on the schematic and on the extracted netlist: {view: {name: value}}."""
     if bench not in BENCHES:
         raise BenchError(f"unknown bench {bench}")
     spec = BENCHES[bench]
-    source = Path(root) / "build" / "bench" / f"{bench}.spice"
+    root = Path(root)
+    source = root / "build" / "bench" / f"{bench}.spice"
     if not source.is_file():
         raise BenchError(f"no bench deck {source}; run make decks")
     text = source.read_text()
+    point = corners.find(corner, root / corners.LIMITS_FILE, root / corners.CROSSINGS_FILE)
     names = [row[0] for row in spec["rows"]]
     figures = {}
     for view in ("schematic", "extracted"):
-        if view == "schematic":
-            deck_text = deck(text, process)
-        else:
-            deck_text = deck(text, process, spec["cell"], Path(root) / "build" / "extracted" / f"{spec['cell']}.spice")
-        print(f"cellbench: {bench} on the {view} netlist")
-        output = spice.run(deck_text, Path(work) / bench / view)
+        swaps = {spec["cell"]: root / "build" / "extracted" / f"{spec['cell']}.spice"} if view == "extracted" else {}
+        print(f"cellbench: {bench} on the {view} netlist at {corner}", flush=True)
+        output = spice.run(corner_deck(text, point, swaps), Path(work) / bench / corner / view)
         figures[view] = spice.results(output, names)
     return figures
 
@@ -112,17 +127,27 @@ def table(bench, figures):
     return "\n".join(out)
 
 
-def document(sections, process, revision):
-    """Text of the cell bench report."""
+def document(sections, revision):
+    """Text of the cell bench report; sections is a list of (bench, corner, table text)."""
     out = ["Cell benches", "============", "",
-           "The gyrator transconductor is biased with a 40 uA tail (mirrored from a bench reference), its inputs and",
-           "outputs at 1.15 V and its load gates set by an ideal common-mode loop of the bench. The cross-coupled pair",
-           "sits at 1.15 V with a 0.1 uA unit current. Admittances are for one side of the half circuit (y21, y22) or",
-           "across the pair (G_n, C_n), as the plan's half-circuit convention defines them.", "",
+           "Each cell is measured on its schematic netlist and on the netlist that ``signoff extract`` writes, at the",
+           "corners of the specification and, for the bias cell, at the ss, -40 C, 1.62 V crossing. Admittances are",
+           "for one side of the half circuit (y11, y21, y22) or across the pair (G_n, C_n), as the plan's half-circuit",
+           "convention defines them.", "",
+           "The gyrator transconductor is biased from the bias cell (10 uA reference), with its inputs and outputs at",
+           "the bias cell's vcm and its load gates set by an ideal common-mode loop of the bench. The tail current of",
+           "one slice is the cell's supply current over the slices that are on. The cross-coupled pair sits at 1.15 V",
+           "with a 0.1 uA unit current from a bench reference. The bias cell drives a gyrator (base slices on), the",
+           "input stage and the negative conductance (qcode 15), each with its nodes held at the bias cell's own vcm",
+           "and its loads off, so every tail runs at the drain voltage that the top gives it.", "",
            f"These tables are generated by ``sawband cellbench --table`` (``make cellbench``) at revision {revision},",
-           f"from ngspice runs at {process}, 27 C and 1.8 V on the schematic netlists and on the netlists that",
-           "``signoff extract`` writes. Regenerate the file after a change of sizes or layout.", ""]
-    for bench, text in sections:
-        title = f"``{bench}``"
-        out += [title, "-" * len(title), "", text, ""]
+           "from ngspice runs with the models, temperature and supply of each corner. Regenerate the file after a",
+           "change of sizes or layout.", ""]
+    benches = []
+    for bench, corner, text in sections:
+        if bench not in benches:
+            benches.append(bench)
+            title = f"``{bench}``"
+            out += [title, "-" * len(title), ""]
+        out += [corner, "~" * len(corner), "", text, ""]
     return "\n".join(out)

@@ -31,8 +31,7 @@ def worst(rows):
 def pair_rows(root, corner="tt", codes=CODES, tables_dir=tables.TABLE_DIR):
     """Predicted against simulated G_n and C_n of the cross-coupled pair, schematic and extracted."""
     root = Path(root)
-    figures = cellbench.run("negative_conductance_cell", root, root / "build" / "check" / "pair",
-                            process=corner)
+    figures = cellbench.run("negative_conductance_cell", root, root / "build" / "check" / "pair", corner)
     deck = (root / "build" / "bench" / "negative_conductance_cell.spice").read_text()
     bias = pair.bench_bias(deck)
     table_set = tables.Tables(corner, root / tables_dir)

@@ -68,19 +68,22 @@ def _cellbench(args):
     root = Path(args.root)
     sections = []
     for bench in args.benches or list(cellbench.BENCHES):
-        figures = cellbench.run(bench, root, root / "build" / "cellbench", args.process)
-        text = cellbench.table(bench, figures)
-        print(f"\n{bench} at {args.process}\n{text}\n")
-        sections.append((bench, text))
+        if bench not in cellbench.BENCHES:
+            raise cellbench.BenchError(f"unknown bench {bench}")
+        for corner in args.corner or cellbench.BENCHES[bench]["corners"]:
+            figures = cellbench.run(bench, root, root / "build" / "cellbench", corner)
+            text = cellbench.table(bench, figures)
+            print(f"\n{bench} at {corner}\n{text}\n")
+            sections.append((bench, corner, text))
     if args.table:
         out = Path(args.table)
-        out.write_text(cellbench.document(sections, args.process, _revision(root)))
+        out.write_text(cellbench.document(sections, _revision(root)))
         print(f"cellbench: wrote {out}")
     return 0
 
 
 def _tables(args):
-    wanted = corners.load(args.limits)
+    wanted = corners.load(args.limits) + (corners.load(args.crossings) if args.crossings else [])
     if args.corner:
         wanted = [corner for corner in wanted if corner.name in args.corner]
         missing = set(args.corner) - {corner.name for corner in wanted}
@@ -120,13 +123,15 @@ def main(argv=None):
     bench = commands.add_parser("cellbench", help="run the cell benches on schematic and extracted netlists")
     bench.add_argument("benches", nargs="*", help="benches to run (default: all)")
     bench.add_argument("--root", default=".", help="project root")
-    bench.add_argument("--process", default="tt", help="process corner of the models")
+    bench.add_argument("--corner", action="append", help="corner to run (default: each bench's own)")
     bench.add_argument("--table", help="write the tables to this reStructuredText file")
     bench.set_defaults(run=_cellbench)
 
     sweep = commands.add_parser("tables", help="sweep the kit's devices and passives into tables")
     sweep.add_argument("--corner", action="append", help="corner to sweep (default: every locked corner)")
     sweep.add_argument("--limits", default=str(corners.LIMITS_FILE), help="limits file with the corners")
+    sweep.add_argument("--crossings", default=str(corners.CROSSINGS_FILE),
+                       help="file of further corners to sweep ('' for none)")
     sweep.add_argument("--out", default=str(tables.TABLE_DIR), help="table folder")
     sweep.add_argument("--jobs", type=int, help="parallel ngspice workers (default: every core)")
     sweep.set_defaults(run=_tables)

@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 LIMITS_FILE = Path("signoff/resonator.limits.toml")
+CROSSINGS_FILE = Path("design/corners.toml")
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVE_LEVELS = {None: "nom", "typical": "nom", "high": "high", "low": "low"}
 
@@ -54,11 +55,13 @@ def load(path=LIMITS_FILE):
     return corners
 
 
-def find(name, path=LIMITS_FILE):
-    for corner in load(path):
+def find(name, path=LIMITS_FILE, crossings=None):
+    """A corner of the limits file, or of the crossings file when one is given."""
+    found = load(path) + (load(crossings) if crossings is not None else [])
+    for corner in found:
         if corner.name == name:
             return corner
-    raise CornerError(f"no corner named {name!r} in {path}")
+    raise CornerError(f"no corner named {name!r} in {path}" + (f" or {crossings}" if crossings else ""))
 
 
 def model_dir():

@@ -22,9 +22,10 @@ def _steps(start, stop, step):
 
 TABLE_DIR = Path("build/tables")
 VGS_STEP = 0.025
-VGS = _steps(0.0, 1.8, VGS_STEP)
+# The grids reach past the highest supply of the corners (1.98 V).
+VGS = _steps(0.0, 2.0, VGS_STEP)
 # The currents rise from zero over a few kT/q of VDS, so the first 50 mV are swept finely.
-VDS_SEGMENTS = ((0.0, 0.05, 0.005), (0.075, 0.3, 0.025), (0.35, 1.8, 0.05))
+VDS_SEGMENTS = ((0.0, 0.05, 0.005), (0.075, 0.3, 0.025), (0.35, 2.0, 0.05))
 VDS = np.concatenate([_steps(*segment) for segment in VDS_SEGMENTS])
 VSB = _steps(0.0, 1.2, 0.2)
 MOS_QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdg", "cdd", "cdb", "cjd")
@@ -167,7 +168,17 @@ def _mim_key(w, l):
     return f"{w:g}x{l:g}"
 
 
-def passive_deck(corner, units=(MIM_SIZE,)):
+def resistor_units(cells):
+    """The poly resistors that the design uses, as (device, L), each once."""
+    return sorted({(device.device, device.l) for entry in cells.values() for device in entry["devices"].values()
+                   if isinstance(device, design.Resistor)})
+
+
+def _resistor_key(device, l):
+    return f"{device}:{l:g}"
+
+
+def passive_deck(corner, units=(MIM_SIZE,), resistors=()):
     """Deck of the junction, varactor, MIM and poly resistor figures of a corner."""
     omega = 2 * math.pi * NOISE_HZ
     varactor_w, varactor_l = VARACTOR_SIZE
@@ -185,6 +196,8 @@ def passive_deck(corner, units=(MIM_SIZE,)):
               *[f"Vmim{index} mtop{index} 0 0 ac 1\nXCU{index} mtop{index} 0 sky130_fd_pr__cap_mim_m3_1 "
                 f"W={w:g} L={l:g}" for index, (w, l) in enumerate(units)],
               "Vres rtop 0 0.1", f"XR1 rtop 0 0 {RESISTOR} L={resistor_l:g}",
+              *[f"Vres{index} rtop{index} 0 0.1\nXRU{index} rtop{index} 0 0 sky130_fd_pr__{device} L={l:g}"
+                for index, (device, l) in enumerate(resistors)],
               ".options itl1=500 itl2=200", ".control", "set num_threads=1"]
     for index, vdb in enumerate(JUNCTION_VDB):
         lines += [f"alter vjn dc = {vdb:g}", f"alter vjp dc = {-vdb:g}", "op"]
@@ -200,7 +213,10 @@ def passive_deck(corner, units=(MIM_SIZE,)):
     lines += [f"ac lin 1 {NOISE_HZ:g} {NOISE_HZ:g}", f"let mim = -imag(i(vmim)) / {omega:.9g}", "print mim"]
     for index in range(len(units)):
         lines += [f"let mim_{index} = -imag(i(vmim{index})) / {omega:.9g}", f"print mim_{index}"]
-    lines += ["setplot const", "op", "let resistor = 0.1 / -i(vres)", "print resistor", ".endc", ".end"]
+    lines += ["setplot const", "op", "let resistor = 0.1 / -i(vres)", "print resistor"]
+    for index in range(len(resistors)):
+        lines += [f"let resistor_{index} = 0.1 / -i(vres{index})", f"print resistor_{index}"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -267,10 +283,11 @@ def _delvto_table(corner, forms, folder):
     return {form: found[name] for form, name in zip(forms, names)}
 
 
-def _passive_table(corner, folder, units=(MIM_SIZE,)):
-    output = spice.run(passive_deck(corner, units), folder)
+def _passive_table(corner, folder, units=(MIM_SIZE,), resistors=()):
+    output = spice.run(passive_deck(corner, units, resistors), folder)
     names = ["mim", "resistor"] + [f"varactor_{index}" for index in range(len(VARACTOR_V))]
     names += [f"mim_{index}" for index in range(len(units))]
+    names += [f"resistor_{index}" for index in range(len(resistors))]
     names += [f"j_{kind}_{case}_{index}" for kind in "np" for case in ("zero", "area", "edge")
               for index in range(len(JUNCTION_VDB))]
     found = spice.results(output, names)
@@ -290,7 +307,9 @@ def _passive_table(corner, folder, units=(MIM_SIZE,)):
             "mim_unit_size": np.array(units, dtype=float).reshape(-1, 2),
             "mim_unit_f": np.array([found[f"mim_{index}"] for index in range(len(units))]),
             "resistor": np.array(RESISTOR), "resistor_size": np.array(RESISTOR_SIZE),
-            "resistor_ohm_per_square": np.array(found["resistor"] / squares)}
+            "resistor_ohm_per_square": np.array(found["resistor"] / squares),
+            "resistor_unit_key": np.array([_resistor_key(*unit) for unit in resistors], dtype=str),
+            "resistor_unit_ohm": np.array([found[f"resistor_{index}"] for index in range(len(resistors))])}
 
 
 def _write(path, arrays):
@@ -326,7 +345,7 @@ def build(cells, corners, out=TABLE_DIR, work=Path("build/tables/runs"), jobs=No
         elif kind == "delvto":
             value = _delvto_table(corner, form_list, folder)
         else:
-            value = _passive_table(corner, folder, mim_units(cells))
+            value = _passive_table(corner, folder, mim_units(cells), resistor_units(cells))
         print(f"tables: done {label}", flush=True)
         return task, value
 
@@ -596,7 +615,8 @@ class Tables:
         """Junction, varactor, MIM and resistor figures of the corner."""
         path = self.folder / "passive.npz"
         names = ("junction_vdb", "varactor_v", "varactor_size", "varactor_c", "mim_f_per_um2", "mim_unit_size",
-                 "mim_unit_f", "resistor", "resistor_size", "resistor_ohm_per_square")
+                 "mim_unit_f", "resistor", "resistor_size", "resistor_ohm_per_square", "resistor_unit_key",
+                 "resistor_unit_ohm")
         junction_names = tuple(f"{device}_{part}" for device in design.DEVICES for part in ("area", "perimeter"))
         arrays = _archive(path, names + junction_names)
         vdb = _vector(arrays, "junction_vdb", path, rising=True)
@@ -613,7 +633,10 @@ class Tables:
                 "mim_f_per_um2": _number(arrays, "mim_f_per_um2", path),
                 "mim_unit_f": {_mim_key(w, l): float(value) for (w, l), value in zip(sizes, units)},
                 "resistor": str(arrays["resistor"]), "resistor_size": _vector(arrays, "resistor_size", path, size=2),
-                "resistor_ohm_per_square": _number(arrays, "resistor_ohm_per_square", path)}
+                "resistor_ohm_per_square": _number(arrays, "resistor_ohm_per_square", path),
+                "resistor_unit_ohm": dict(zip((str(key) for key in arrays["resistor_unit_key"]),
+                                              _vector(arrays, "resistor_unit_ohm", path,
+                                                      size=len(arrays["resistor_unit_key"]))))}
 
     def junction(self, device, vdb, area, perimeter, width, edge):
         """Drain or source junction capacitance: the table's gate-edge part plus area and outer perimeter."""
@@ -626,6 +649,14 @@ class Tables:
         per_area = np.interp(vdb, grid, per["area"])
         per_perimeter = np.interp(vdb, grid, per["perimeter"])
         return float(edge + per_area * area + per_perimeter * max(perimeter - width, 0.0))
+
+    def resistor(self, device, l):
+        """Resistance of one poly resistor of the design, as the tables measured it."""
+        units = self.passive()["resistor_unit_ohm"]
+        key = _resistor_key(device, l)
+        if key not in units:
+            raise TableError(f"no resistor {key} in the tables (tabulated: {sorted(units) or 'none'})")
+        return float(units[key])
 
     def mim(self, w, l):
         """Capacitance of one MIM unit of a tabulated size."""

@@ -306,7 +306,8 @@ def passive_table(tmp_path, **changes):
                "varactor_c": np.array([1e-14, 2e-14, 3e-14]), "mim_f_per_um2": np.array(2e-15),
                "mim_unit_size": np.array([[10.0, 10.0], [16.0, 16.0]]), "mim_unit_f": np.array([2e-13, 5e-13]),
                "resistor": np.array(tables.RESISTOR), "resistor_size": np.array([0.35, 10.0]),
-               "resistor_ohm_per_square": np.array(2000.0)}
+               "resistor_ohm_per_square": np.array(2000.0),
+               "resistor_unit_key": np.array(["res_xhigh_po_0p69:12.5"]), "resistor_unit_ohm": np.array([39.4e3])}
     content.update(changes)
     folder = tmp_path / "tt"
     folder.mkdir(exist_ok=True)
@@ -324,6 +325,9 @@ def test_passive_lookups(tmp_path):
         1e-16 + 2 * 0.9e-15 + 3 * 0.95e-16, rel=1e-12)
     with pytest.raises(tables.TableError, match="outside the table"):
         table_set.junction("nfet_01v8", 1.001, 2.0, 4.0, 1.0, 0.0)
+    assert table_set.resistor("res_xhigh_po_0p69", 12.5) == pytest.approx(39.4e3)
+    with pytest.raises(tables.TableError, match="no resistor res_xhigh_po_0p69:12 "):
+        table_set.resistor("res_xhigh_po_0p69", 12.0)
 
 
 @pytest.mark.parametrize("changes, message", [
@@ -331,6 +335,8 @@ def test_passive_lookups(tmp_path):
     ({"mim_unit_f": np.array([2e-13])}, "mim_unit_f has shape"),
     ({"pfet_01v8_area": np.array([2e-15, np.inf, 1e-15])}, "not a finite number"),
     ({"junction_vdb": np.array([0.0, 0.5, 0.5])}, "rise strictly"),
+    ({"resistor_unit_ohm": np.array([39.4e3, 1.0])}, "resistor_unit_ohm has shape"),
+    ({"resistor_unit_ohm": None}, "missing entry resistor_unit_ohm"),
 ])
 def test_garbled_passive_tables_fail(tmp_path, changes, message):
     table_set = passive_table(tmp_path, **changes)

@@ -1,0 +1,67 @@
+# Bias cell prediction against its cell bench
+from pathlib import Path
+
+import pytest
+
+from sawband import bias, cellbench, corners, netlist, pair, spice, tables
+
+TOLERANCE = 0.03
+CORNERS = ("tt", "slow_hot", "fast_cold", "ss_cold")
+CELLS = ("bias", "gm_gyrator", "gm_input", "negative_conductance")
+IBIAS = 10e-6
+
+
+def cells_of(root):
+    found = {}
+    for cell in CELLS:
+        path = root / "build" / "netlist" / f"{cell}.spice"
+        if not path.is_file():
+            pytest.fail(f"{path} is missing; run 'make netlists' first", pytrace=False)
+        found[cell] = netlist.flatten(path.read_text(), cell)
+    return found
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("view", ["schematic", "extracted"])
+@pytest.mark.parametrize("corner", CORNERS)
+def test_prediction_within_three_percent_of_the_bench(root, tmp_path, corner, view):
+    point = corners.find(corner, root / corners.LIMITS_FILE, root / corners.CROSSINGS_FILE)
+    deck = (root / "build" / "bench" / "bias_cell.spice").read_text()
+    swaps = {"bias": root / "build" / "extracted" / "bias.spice"} if view == "extracted" else {}
+    names = [row[0] for row in cellbench.BENCHES["bias_cell"]["rows"]]
+    print(f"running the bias bench on the {view} netlist at {corner}")
+    measured = spice.results(spice.run(cellbench.corner_deck(deck, point, swaps), tmp_path / "run"), names)
+
+    # Predict from the tables, with the bias cell of the view
+    cells = cells_of(root)
+    if view == "extracted":
+        cells["bias"] = netlist.flatten(swaps["bias"].read_text(), "bias")
+    predicted = bias.predict(tables.Tables(corner, root / tables.TABLE_DIR), cells, point.vdd, IBIAS)
+    worst = 0.0
+    for name in names:
+        error = (predicted[name] - measured[name]) / abs(measured[name])
+        worst = max(worst, abs(error))
+        print(f"{name}: tool {predicted[name]:.5g}, ngspice {measured[name]:.5g}, {100 * error:+.2f} %")
+    assert worst <= TOLERANCE, f"worst error {100 * worst:.2f} % against {100 * TOLERANCE:g} %"
+
+
+def test_garbled_bias_netlists_fail(root):
+    cell = cells_of(root)["bias"]
+    without = lambda name: dict(cell, devices=[device for device in cell["devices"] if device["name"] != name])
+    for name, message in (("XMref", "no reference diode"), ("XMmirror", "no PMOS mirror diode"),
+                          ("XMsrc_qbias", "no PMOS source into qbias"), ("XMrep_tail", "no replica tail"),
+                          ("XMvcm", "no vcm diode")):
+        with pytest.raises(pair.PairError, match=message):
+            bias.roles(without(name))
+    with pytest.raises(pair.PairError, match="0 resistors to vss"):
+        bias.roles(dict(cell, resistors=[]))
+    doubled = dict(cell, devices=cell["devices"] + [dict(cell["devices"][1], name="XMsink2", d="other")])
+    with pytest.raises(pair.PairError, match="not one PMOS diode"):
+        bias.roles(doubled)
+
+
+def test_a_missing_resistor_table_fails(root, tmp_path):
+    cells = cells_of(root)
+    cells["bias"]["resistors"] = [dict(cells["bias"]["resistors"][0], l=7.0)]
+    with pytest.raises(tables.TableError, match="no resistor res_xhigh_po_0p69:7"):
+        bias.predict(tables.Tables("tt", root / tables.TABLE_DIR), cells, 1.8, IBIAS)
