@@ -4,7 +4,7 @@ from . import gyrator, pair
 from .pair import PairError, _finger, device_total, solve_root
 
 CELL = "bias"
-OUTPUTS = ("vtail_gyrator", "vtail_input", "vcm", "qbias")
+OUTPUTS = ("vtail_gyrator", "vtail_input", "qbias")
 
 
 def _single(devices, what):
@@ -19,7 +19,7 @@ def roles(cell):
     nfets = [device for device in devices if device["model"] == "nfet_01v8"]
     pfets = [device for device in devices if device["model"] == "pfet_01v8"]
     found = {"reference": _single([d for d in nfets if d["d"] == d["g"] == "ibias"], "reference diode on ibias")}
-    sinks = [d for d in nfets if d["g"] == "ibias" and d["d"] != "ibias"]
+    sinks = [d for d in nfets if d["g"] == "ibias" and d["d"] not in ("ibias", "vcm")]
     gates = {d["d"] for d in sinks}
     if len(gates) != 1:
         raise PairError(f"the reference copies drain into {sorted(gates) or 'no net'}, not one PMOS diode")
@@ -38,15 +38,11 @@ def roles(cell):
         found[f"replica_{tag}_pair"] = upper
         found[f"replica_{tag}_tail"] = _single([d for d in nfets if d["d"] == node and d["g"] == output],
                                                f"replica tail under {output}")
-    diode = _single([d for d in nfets if d["d"] == d["g"] == "vcm"], "vcm diode")
-    nodes = {d["s"] for d in diode}
-    if len(nodes) != 1:
-        raise PairError(f"the vcm diode has sources on {sorted(nodes)}")
-    node = nodes.pop()
-    resistors = [r for r in cell["resistors"] if {r["a"], r["b"]} == {node, "vss"}]
+    found["vcm_sink"] = _single([d for d in nfets if d["g"] == "ibias" and d["d"] == "vcm"], "copy sinking vcm")
+    resistors = [r for r in cell["resistors"] if {r["a"], r["b"]} == {"vdd", "vcm"}]
     if len(resistors) != 1:
-        raise PairError(f"the vcm diode's source has {len(resistors)} resistors to vss, not one")
-    found["vcm_diode"], found["vcm_resistor"], found["vcm_node"] = diode, resistors[0], node
+        raise PairError(f"the bias netlist has {len(resistors)} resistors from vdd to vcm, not one")
+    found["vcm_resistor"] = resistors[0]
     found["qbias_diode"] = _single([d for d in nfets if d["d"] == d["g"] == "qbias"], "qbias diode")
     return found
 
@@ -64,18 +60,11 @@ def solve(tables, cell, vdd, ibias):
     def source(output, voltage):
         return total(f"source_{output}", vsg, vdd - voltage)
 
-    # Solve the common-mode reference: a pair device over the poly resistor
+    # Solve the common-mode reference: the reference copy through the poly resistor from vdd
     resistor = found["vcm_resistor"]
     ohms = tables.resistor(resistor["model"], resistor["l"]) / resistor["m"]
-
-    def vcm_balance(vcm):
-        current = source("vcm", vcm)
-        drop = current * ohms
-        drive = max(vcm - drop, 0.0)
-        return total("vcm_diode", drive, drive, drop) - current
-
-    vcm = solve_root(vcm_balance, 0.3, vdd - 0.05, "vcm")
-    legs = {"vcm": source("vcm", vcm)}
+    vcm = solve_root(lambda v: vdd - v - ohms * total("vcm_sink", vn, v), 0.05, vdd, "vcm")
+    legs = {"vcm": total("vcm_sink", vn, vcm)}
 
     # Solve each replica: the gate node feeds its own tail through the pair devices at vcm
     nodes = {"vcm": vcm}

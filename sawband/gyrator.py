@@ -97,7 +97,11 @@ def slices(cell):
                     pair[side].append(device)
         if not pair["pair_p"] or not pair["pair_n"]:
             raise PairError(f"slice node {node} has no pair device on one side")
-        found.append({"node": node, "group": group_of[gates.pop()], "tail": tail_devices, **pair})
+        park = [device for device in cell["devices"] if device["model"] == "pfet_01v8"
+                and {device["d"], device["s"]} == {node, "vdd"}]
+        if not park:
+            raise PairError(f"slice node {node} has no park device to vdd, so an off slice would float")
+        found.append({"node": node, "group": group_of[gates.pop()], "tail": tail_devices, "park": park, **pair})
     if not found:
         raise PairError("the transconductor netlist has no slice")
     loads = {}
@@ -129,17 +133,19 @@ def operating_point(tables, cell, bias, code):
     active = on_groups(cell, code)
     points, current = [], 0.0
     for entry in found["slices"]:
-        gate = vtail if entry["group"] in active else 0.0
+        # Park an off slice's tail node at vdd; its pair is then cut off
+        if entry["group"] not in active:
+            points.append({"node": vdd, "on": False})
+            continue
 
         def balance(node):
             drive = vcm - node
             pair = sum(device_total(tables, entry[side], drive, drive, node)["id"] for side in ("pair_p", "pair_n"))
-            return pair - device_total(tables, entry["tail"], gate, node, 0.0)["id"]
+            return pair - device_total(tables, entry["tail"], vtail, node, 0.0)["id"]
 
         node = solve_root(balance, 0.01, vcm - 0.01, f"the tail node of slice {entry['node']}")
-        points.append({"node": node, "on": entry["group"] in active})
-        if entry["group"] in active:
-            current += device_total(tables, entry["pair_p"], vcm - node, vcm - node, node)["id"]
+        points.append({"node": node, "on": True})
+        current += device_total(tables, entry["pair_p"], vcm - node, vcm - node, node)["id"]
 
     # Set the on loads to carry the pair current, as the bench's common-mode loop does
     on_loads = [device for name in active for device in found["loads"][name]["load_p"]]
@@ -168,6 +174,17 @@ def two_port(tables, cell, bias, point, omega):
     found = point["found"]
     for entry, state in zip(found["slices"], point["slices"]):
         node = state["node"]
+        if not state["on"]:
+            # Take the parked pair with its node side as the source: cut off at VGS 0, where its source
+            # capacitance is the gate overlap and the junction, and the transcapacitance equals Cgs.
+            drive = (0.0, vdd - vcm, vcm)
+            pair = device_total(tables, entry["pair_p"], *drive)
+            junction = _junctions(tables, entry["pair_p"], "outp", vcm, (0.0, 0.0, vcm))
+            y["in"]["in"] += complex(0, omega * pair["cgg"])
+            y["in"]["out"] += complex(0, -omega * pair["cgs"])
+            y["out"]["in"] += complex(0, -omega * pair["cgs"])
+            y["out"]["out"] += complex(0, omega * (pair["cgs"] + junction))
+            continue
         drive = (vcm - node, vcm - node, node)
         pair = device_total(tables, entry["pair_p"], *drive)
         junction = _junctions(tables, entry["pair_p"], "outp", vcm, drive)

@@ -7,7 +7,7 @@ from .design import DesignError
 CELL = "gm_gyrator"
 HEADER = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
 SLICE_PINS = {"inp": (-100, -60), "inn": (-100, -20), "outp": (100, -60), "outn": (100, -20),
-              "vtail": (-100, 20), "vload": (-100, 60), "vdd": (0, -120), "vss": (0, 120)}
+              "vtail": (-100, 20), "vload": (-100, 60), "enable": (-100, 100), "vdd": (0, -120), "vss": (0, 160)}
 SWITCH_PINS = {"gcode": (-100, -40), "vtail": (-100, 0), "vload": (-100, 40), "vt": (100, -20), "vl": (100, 20),
                "vdd": (0, -80), "vss": (0, 80)}
 PORTS = [("ipin", "inp"), ("ipin", "inn"), ("opin", "outp"), ("opin", "outn"), ("ipin", "vtail"),
@@ -15,11 +15,11 @@ PORTS = [("ipin", "inp"), ("ipin", "inn"), ("opin", "outp"), ("opin", "outn"), (
 
 
 def slice_groups(base, bits):
-    """Slice groups as (name, count, tail gate net, load gate net): the base, then one group a code bit."""
+    """Slice groups as (name, count, tail gate net, load gate net, enable net): the base, then one a code bit."""
     if base < 1 or bits < 1:
         raise DesignError(f"{CELL}: base_slices ({base}) and code_bits ({bits}) must be at least 1")
-    groups = [("base", base, "vtail", "vload")]
-    groups += [(f"bit{bit}", 2 ** bit, f"vt{bit}", f"vl{bit}") for bit in range(bits)]
+    groups = [("base", base, "vtail", "vload", "vdd")]
+    groups += [(f"bit{bit}", 2 ** bit, f"vt{bit}", f"vl{bit}", f"gcode[{bit}]") for bit in range(bits)]
     return groups
 
 
@@ -73,9 +73,9 @@ def gyrator(base, bits):
 
     # Place every slice, one row a group
     signal = {"inp": "inp", "inn": "inn", "outp": "outp", "outn": "outn", **rails}
-    for row, (group, count, tail, load) in enumerate(slice_groups(base, bits)):
+    for row, (group, count, tail, load, enable) in enumerate(slice_groups(base, bits)):
         for index in range(count):
-            nets = {**signal, "vtail": tail, "vload": load}
+            nets = {**signal, "vtail": tail, "vload": load, "enable": enable}
             lines += _instance("gm_slice.sym", f"x{group}_{index}", 300 * index, 400 * row, SLICE_PINS, nets,
                                labels)
     return "\n".join(lines) + "\n"

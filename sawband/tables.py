@@ -27,7 +27,7 @@ VGS = _steps(0.0, 2.0, VGS_STEP)
 # The currents rise from zero over a few kT/q of VDS, so the first 50 mV are swept finely.
 VDS_SEGMENTS = ((0.0, 0.05, 0.005), (0.075, 0.3, 0.025), (0.35, 2.0, 0.05))
 VDS = np.concatenate([_steps(*segment) for segment in VDS_SEGMENTS])
-VSB = _steps(0.0, 1.2, 0.2)
+VSB = _steps(0.0, 2.0, 0.2)
 MOS_QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdg", "cdd", "cdb", "cjd")
 LOG_QUANTITIES = ("id", "gm", "gds", "gmb")
 DRAIN_QUANTITIES = ("id", "gm", "gmb")

@@ -50,10 +50,10 @@ def test_garbled_bias_netlists_fail(root):
     without = lambda name: dict(cell, devices=[device for device in cell["devices"] if device["name"] != name])
     for name, message in (("XMref", "no reference diode"), ("XMmirror", "no PMOS mirror diode"),
                           ("XMsrc_qbias", "no PMOS source into qbias"), ("XMrep_tail", "no replica tail"),
-                          ("XMvcm", "no vcm diode")):
+                          ("XMsink_vcm", "no copy sinking vcm")):
         with pytest.raises(pair.PairError, match=message):
             bias.roles(without(name))
-    with pytest.raises(pair.PairError, match="0 resistors to vss"):
+    with pytest.raises(pair.PairError, match="0 resistors from vdd to vcm"):
         bias.roles(dict(cell, resistors=[]))
     doubled = dict(cell, devices=cell["devices"] + [dict(cell["devices"][1], name="XMsink2", d="other")])
     with pytest.raises(pair.PairError, match="not one PMOS diode"):
@@ -63,5 +63,5 @@ def test_garbled_bias_netlists_fail(root):
 def test_a_missing_resistor_table_fails(root, tmp_path):
     cells = cells_of(root)
     cells["bias"]["resistors"] = [dict(cells["bias"]["resistors"][0], l=7.0)]
-    with pytest.raises(tables.TableError, match="no resistor res_xhigh_po_0p69:7"):
+    with pytest.raises(tables.TableError, match="no resistor res_xhigh_po_0p69:7 "):
         bias.predict(tables.Tables("tt", root / tables.TABLE_DIR), cells, 1.8, IBIAS)

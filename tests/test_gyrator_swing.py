@@ -1,31 +1,32 @@
-"""Gyrator transconductance at large signal swing."""
-
+# Gyrator transconductance at large signal swing
 import pytest
 
-from sawband import spice
+from sawband import corners, spice
 from sawband.swing import describing_gm
 
 SWEEP_START, SWEEP_STOP, SWEEP_STEP = -0.3, 0.3, 0.002
 SMALL_AMPLITUDE = 0.002
 REPORTED_AMPLITUDES = (0.05, 0.1, 0.2)
-DEVICE = "@m.xdut.xmpair_p.msky130_fd_pr__nfet_01v8"
+SLICES_ON = 23
 
-DECK = """* gyrator transconductor DC transfer
-{model}
-.include {netlist}
-Vdd vdd 0 1.8
-Vcm cm 0 1.15
+# The bias cell sets vcm and the slice tails, as in the top; the load gates follow an ideal common-mode loop.
+DECK = """* {title}
+{header}
+.include {gyrator}
+.include {bias}
+Vdd vdd 0 {vdd}
+Ibias vdd ibias 10u
+Xbias ibias vcm vt vti qb vdd 0 bias
+Ecm cm 0 vcm 0 1
 Vd vd 0 0
 Eip inp cm vd 0 0.5
 Ein inn cm vd 0 -0.5
 Vop outp cm 0
 Von outn cm 0
-Itail vdd vt 40u
-XMr vt vt 0 0 sky130_fd_pr__nfet_01v8 L=1 W=16 nf=4
 Bload vl0 0 V=0.6+1e6*(i(Vop)+i(Von))
-Rf vl0 vload 1g
+Rf vl0 vload 1k
 Cf vload 0 1
-Xdut inp inn outp outn vt vload vdd 0 gm_gyrator
+{dut}
 .options itl1=200 itl2=100
 .control
 set num_threads=1
@@ -44,37 +45,48 @@ wrdata transfer.txt idiff
 .end
 """
 
+CASES = {
+    # The whole gyrator at tt with every slice on
+    "gyrator": {"corner": "tt", "slices": SLICES_ON, "device": "@m.xdut.xbase_0.xmpair_p.msky130_fd_pr__nfet_01v8",
+                "dut": "Xdut inp inn outp outn vt vload vdd vdd vdd vdd vdd 0 gm_gyrator"},
+    # One slice at ss and -40 C, where the loss of gm is largest
+    "slice": {"corner": "ss_cold", "slices": 1, "device": "@m.xdut.xmpair_p.msky130_fd_pr__nfet_01v8",
+              "dut": "Xdut inp inn outp outn vt vload vdd 0 gm_slice"},
+}
+
 
 @pytest.fixture(scope="module")
-def gyrator(root, tmp_path_factory):
-    """The pair's operating point and DC transfer curve, simulated on first use."""
+def curves(root, tmp_path_factory):
+    """Operating point and DC transfer curve of each case, simulated on first use."""
     cache = {}
 
-    def simulate():
-        if not cache:
-            cache.update(_simulate(root, tmp_path_factory.mktemp("gyrator_swing")))
-        return cache
+    def simulate(case):
+        if case not in cache:
+            cache[case] = _simulate(root, tmp_path_factory.mktemp(f"swing_{case}"), CASES[case])
+        return cache[case]
 
     return simulate
 
 
-def _simulate(root, folder):
-    netlist = root / "build" / "netlist" / "gm_gyrator.spice"
-    if not netlist.is_file():
-        pytest.fail(f"{netlist} is missing; run 'make netlists' first", pytrace=False)
+def _simulate(root, folder, case):
+    netlists = {name: root / "build" / "netlist" / f"{name}.spice" for name in ("gm_gyrator", "bias")}
+    for path in netlists.values():
+        if not path.is_file():
+            pytest.fail(f"{path} is missing; run 'make netlists' first", pytrace=False)
+    corner = corners.find(case["corner"], root / corners.LIMITS_FILE, root / corners.CROSSINGS_FILE)
 
-    # sweep inp = cm + vd/2 and inn = cm - vd/2 with both outputs held at 1.15 V
+    # Sweep inp = cm + vd/2 and inn = cm - vd/2 with both outputs held at vcm
     try:
-        deck = DECK.format(model=spice.model_lib("tt"), netlist=netlist, device=DEVICE,
-                           start=SWEEP_START, stop=SWEEP_STOP, step=SWEEP_STEP)
-        print(f"running ngspice in {folder}")
-        # ngspice is bounded by its iteration counts, not by a time limit
-        output = spice.run(deck, folder / "run", timeout=None)
+        deck = DECK.format(title=f"gyrator DC transfer at {corner.name}", header=corners.header(corner),
+                           gyrator=netlists["gm_gyrator"], bias=netlists["bias"], vdd=corner.vdd, dut=case["dut"],
+                           device=case["device"], start=SWEEP_START, stop=SWEEP_STOP, step=SWEEP_STEP)
+        print(f"running ngspice in {folder} at {corner.name}")
+        output = spice.run(deck, folder / "run")
         values = spice.results(output, ["gm_pair", "id_pair", "points"])
-    except spice.SpiceError as error:
+    except (spice.SpiceError, corners.CornerError) as error:
         pytest.fail(f"gyrator sweep failed: {error}", pytrace=False)
 
-    # read the transfer curve back
+    # Read the transfer curve back
     lines = (folder / "run" / "transfer.txt").read_text().split("\n")
     header = lines[0].split()
     if header != ["v-sweep", "idiff"]:
@@ -93,35 +105,49 @@ def _simulate(root, folder):
     if not len(voltages) == values["points"] == expected:
         pytest.fail(f"sweep has {len(voltages)} rows and {values['points']:.0f} points, "
                     f"expected {expected}", pytrace=False)
-    print(f"pair device at tt: ID {values['id_pair'] * 1e6:.2f} uA, gm {values['gm_pair'] * 1e6:.1f} uS")
-    return {"voltages": voltages, "currents": currents, **values}
+    print(f"pair device: ID {values['id_pair'] * 1e6:.3f} uA, gm {values['gm_pair'] * 1e6:.2f} uS")
+    return {"voltages": voltages, "currents": currents, "slices": case["slices"], **values}
 
 
-@pytest.mark.spice
-def test_small_signal_definition(gyrator):
-    curve = gyrator()
-
-    # The differential current I(Mpair_p) - I(Mpair_n) over vd = v(inp) - v(inn)
-    # is the per-device gm, so a half-current or half-voltage definition reads 2x off.
-    small = describing_gm(curve["voltages"], curve["currents"], SMALL_AMPLITUDE)
-    ratio = small / curve["gm_pair"]
-    print(f"Gm at {SMALL_AMPLITUDE * 1e3:.0f} mV {small * 1e6:.1f} uS, "
-          f"device gm {curve['gm_pair'] * 1e6:.1f} uS, ratio {ratio:.4f}")
-    assert ratio == pytest.approx(1, abs=0.01)
-
-
-@pytest.mark.spice
-@pytest.mark.miss("gyrator_swing")
-def test_gm_holds_at_100mv_swing(gyrator):
-    curve = gyrator()
-
-    # report the compression across the swing range
+def compression(curve):
     small = describing_gm(curve["voltages"], curve["currents"], SMALL_AMPLITUDE)
     ratios = {}
     for amplitude in REPORTED_AMPLITUDES:
         ratios[amplitude] = describing_gm(curve["voltages"], curve["currents"], amplitude) / small
         print(f"Gm({amplitude * 1e3:.0f} mV peak) / Gm(small signal) = {ratios[amplitude]:.4f}")
+    return ratios
 
-    # hold gm within 1 % at 100 mV, because fc moves with it
+
+@pytest.mark.spice
+@pytest.mark.parametrize("case", ["gyrator", "slice"])
+def test_small_signal_definition(curves, case):
+    curve = curves(case)
+
+    # The differential current over vd = v(inp) - v(inn) is the per-device gm times the slices on, so a
+    # half-current or half-voltage definition reads 2x off.
+    small = describing_gm(curve["voltages"], curve["currents"], SMALL_AMPLITUDE)
+    ratio = small / (curve["gm_pair"] * curve["slices"])
+    print(f"Gm at {SMALL_AMPLITUDE * 1e3:.0f} mV {small * 1e6:.2f} uS, {curve['slices']} slices of device gm "
+          f"{curve['gm_pair'] * 1e6:.2f} uS, ratio {ratio:.4f}")
+    assert ratio == pytest.approx(1, abs=0.01)
+
+
+@pytest.mark.spice
+@pytest.mark.miss("gyrator_swing")
+def test_gm_holds_at_100mv_swing(curves):
+    ratios = compression(curves("gyrator"))
+
+    # Hold gm within 1 % at 100 mV, because fc moves with it
     assert ratios[0.1] == pytest.approx(1, abs=0.01), (
         f"effective gm at 100 mV peak differential is {(1 - ratios[0.1]) * 100:.1f} % below small signal")
+
+
+@pytest.mark.spice
+@pytest.mark.miss("slice_swing")
+def test_slice_gm_holds_at_100mv_swing_at_ss_cold(curves):
+    ratios = compression(curves("slice"))
+
+    # Hold the slice's gm within 1 % at 100 mV at ss and -40 C, where the loss is largest
+    assert ratios[0.1] == pytest.approx(1, abs=0.01), (
+        f"effective gm of one slice at 100 mV peak differential is {(1 - ratios[0.1]) * 100:.1f} % below "
+        "small signal at ss, -40 C")

@@ -24,7 +24,8 @@ def test_every_slice_and_switch_is_its_own_instance():
 
 def test_groups_take_their_own_gate_nets():
     groups = schematic.slice_groups(3, 2)
-    assert groups == [("base", 3, "vtail", "vload"), ("bit0", 1, "vt0", "vl0"), ("bit1", 2, "vt1", "vl1")]
+    assert groups == [("base", 3, "vtail", "vload", "vdd"), ("bit0", 1, "vt0", "vl0", "gcode[0]"),
+                      ("bit1", 2, "vt1", "vl1", "gcode[1]")]
     text = schematic.gyrator(3, 2)
     assert text.count("lab=vt1}") == 2 + 1 and text.count("lab=vl0}") == 1 + 1
 

@@ -103,24 +103,6 @@ C {lab_pin.sym} 620 -130 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 580 -100 0 0 {name=l18 lab=pgate}
 C {lab_pin.sym} 620 -70 0 1 {name=l19 lab=vtail_input}
 C {lab_pin.sym} 620 -100 0 1 {name=l20 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -100 0 0 {name=Msrc_vcm
-L=2
-W=4
-nf=1
-mult=6
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 820 -130 0 1 {name=l21 lab=vdd}
-C {lab_pin.sym} 780 -100 0 0 {name=l22 lab=pgate}
-C {lab_pin.sym} 820 -70 0 1 {name=l23 lab=vcm}
-C {lab_pin.sym} 820 -100 0 1 {name=l24 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -100 0 0 {name=Msrc_qbias
 L=2
 W=4
@@ -211,24 +193,6 @@ C {lab_pin.sym} 620 220 0 1 {name=l41 lab=xi}
 C {lab_pin.sym} 580 250 0 0 {name=l42 lab=vtail_input}
 C {lab_pin.sym} 620 280 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 620 250 0 1 {name=l44 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=Mvcm
-L=0.5
-W=1
-nf=1
-mult=6
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 820 70 0 1 {name=l45 lab=vcm}
-C {lab_pin.sym} 780 100 0 0 {name=l46 lab=vcm}
-C {lab_pin.sym} 820 130 0 1 {name=l47 lab=yv}
-C {lab_pin.sym} 820 100 0 1 {name=l48 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=Mqref
 L=4
 W=1
@@ -248,10 +212,29 @@ C {lab_pin.sym} 980 100 0 0 {name=l50 lab=qbias}
 C {lab_pin.sym} 1020 130 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 1020 100 0 1 {name=l52 lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 820 260 0 0 {name=Rvcm
-L=12.5
+L=14.7
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 820 230 0 1 {name=l53 lab=yv}
-C {lab_pin.sym} 820 290 0 1 {name=l54 lab=vss}
+C {lab_pin.sym} 820 230 0 1 {name=l53 lab=vdd}
+C {lab_pin.sym} 820 290 0 1 {name=l54 lab=vcm}
 C {lab_pin.sym} 800 260 0 0 {name=l55 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=Msink_vcm
+L=4
+W=2
+nf=1
+mult=6
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 820 370 0 1 {name=l60 lab=vcm}
+C {lab_pin.sym} 780 400 0 0 {name=l61 lab=ibias}
+C {lab_pin.sym} 820 430 0 1 {name=l62 lab=vss}
+C {lab_pin.sym} 820 400 0 1 {name=l63 lab=vss}
+T {vcm sits a fixed drop of the reference current in Rvcm below vdd} 600 480 0 0 0.2 0.2 {}

@@ -12,6 +12,7 @@ C {opin.sym} 400 -60 0 0 {name=p3 lab=outp}
 C {opin.sym} 400 -20 0 0 {name=p4 lab=outn}
 C {ipin.sym} -240 120 0 0 {name=p5 lab=vtail}
 C {ipin.sym} -240 -120 0 0 {name=p6 lab=vload}
+C {ipin.sym} -240 200 0 0 {name=p9 lab=enable}
 C {iopin.sym} 400 -180 0 0 {name=p7 lab=vdd}
 C {iopin.sym} 400 180 0 0 {name=p8 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mpair_p
@@ -111,3 +112,22 @@ C {lab_pin.sym} 220 0 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 120 120 0 1 {name=l12 lab=vss}
 C {lab_pin.sym} 20 -120 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 220 -120 0 0 {name=l14 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 400 60 0 0 {name=Mpark
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 420 30 0 1 {name=l16 lab=vdd}
+C {lab_pin.sym} 380 60 0 0 {name=l17 lab=enable}
+C {lab_pin.sym} 420 90 0 1 {name=l18 lab=tail}
+C {lab_pin.sym} 420 60 0 1 {name=l19 lab=vdd}
+T {An off slice's tail node is parked at vdd, so its pair is cut off at a set bias} 160 200 0 0 0.2 0.2 {}
