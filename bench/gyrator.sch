@@ -32,89 +32,80 @@ C {lab_pin.sym} 800 80 0 0 {name=l21 lab=GND}
 C {vsource.sym} -600 -400 0 0 {name=Vdd value="1.8"}
 C {lab_pin.sym} -600 -430 0 0 {name=l22 lab=vdd}
 C {lab_pin.sym} -600 -370 0 0 {name=l23 lab=GND}
-C {vsource.sym} -500 -400 0 0 {name=Vcm value="1.15"}
-C {lab_pin.sym} -500 -430 0 0 {name=l24 lab=cm}
-C {lab_pin.sym} -500 -370 0 0 {name=l25 lab=GND}
+C {bias.sym} -900 0 0 0 {name=xbias}
+C {lab_pin.sym} -1000 -40 0 0 {name=l24 lab=ibias}
+C {lab_pin.sym} -800 -60 0 1 {name=l25 lab=vcmb}
+C {lab_pin.sym} -800 -20 0 1 {name=l26 lab=vt}
+C {lab_pin.sym} -800 20 0 1 {name=l27 lab=vti}
+C {lab_pin.sym} -800 60 0 1 {name=l28 lab=qb}
+C {lab_pin.sym} -900 -100 0 0 {name=l29 lab=vdd}
+C {lab_pin.sym} -900 100 0 0 {name=l30 lab=GND}
+C {isource.sym} -700 -400 0 0 {name=Ibias value=10u}
+C {lab_pin.sym} -700 -430 0 0 {name=l31 lab=vdd}
+C {lab_pin.sym} -700 -370 0 0 {name=l32 lab=ibias}
+C {vcvs.sym} -500 -400 0 0 {name=Ecm value=1}
+C {lab_pin.sym} -500 -430 0 0 {name=l33 lab=cm}
+C {lab_pin.sym} -500 -370 0 0 {name=l34 lab=GND}
+C {lab_pin.sym} -540 -420 0 0 {name=l35 lab=vcmb}
+C {lab_pin.sym} -540 -380 0 0 {name=l36 lab=GND}
 C {vsource.sym} -400 -400 0 0 {name=Vap value="0 ac 0.5"}
-C {lab_pin.sym} -400 -430 0 0 {name=l26 lab=ap}
-C {lab_pin.sym} -400 -370 0 0 {name=l27 lab=cm}
+C {lab_pin.sym} -400 -430 0 0 {name=l37 lab=ap}
+C {lab_pin.sym} -400 -370 0 0 {name=l38 lab=cm}
 C {vsource.sym} -300 -400 0 0 {name=Van value="0 ac -0.5"}
-C {lab_pin.sym} -300 -430 0 0 {name=l28 lab=an}
-C {lab_pin.sym} -300 -370 0 0 {name=l29 lab=cm}
+C {lab_pin.sym} -300 -430 0 0 {name=l39 lab=an}
+C {lab_pin.sym} -300 -370 0 0 {name=l40 lab=cm}
 C {vcvs.sym} -200 -400 0 0 {name=Eg0 value=0}
-C {lab_pin.sym} -200 -430 0 0 {name=l30 lab=gcode[0]}
-C {lab_pin.sym} -200 -370 0 0 {name=l31 lab=GND}
-C {lab_pin.sym} -240 -420 0 0 {name=l32 lab=vdd}
-C {lab_pin.sym} -240 -380 0 0 {name=l33 lab=GND}
+C {lab_pin.sym} -200 -430 0 0 {name=l41 lab=gcode[0]}
+C {lab_pin.sym} -200 -370 0 0 {name=l42 lab=GND}
+C {lab_pin.sym} -240 -420 0 0 {name=l43 lab=vdd}
+C {lab_pin.sym} -240 -380 0 0 {name=l44 lab=GND}
 C {vcvs.sym} -100 -400 0 0 {name=Eg1 value=0}
-C {lab_pin.sym} -100 -430 0 0 {name=l34 lab=gcode[1]}
-C {lab_pin.sym} -100 -370 0 0 {name=l35 lab=GND}
-C {lab_pin.sym} -140 -420 0 0 {name=l36 lab=vdd}
-C {lab_pin.sym} -140 -380 0 0 {name=l37 lab=GND}
+C {lab_pin.sym} -100 -430 0 0 {name=l45 lab=gcode[1]}
+C {lab_pin.sym} -100 -370 0 0 {name=l46 lab=GND}
+C {lab_pin.sym} -140 -420 0 0 {name=l47 lab=vdd}
+C {lab_pin.sym} -140 -380 0 0 {name=l48 lab=GND}
 C {vcvs.sym} 0 -400 0 0 {name=Eg2 value=0}
-C {lab_pin.sym} 0 -430 0 0 {name=l38 lab=gcode[2]}
-C {lab_pin.sym} 0 -370 0 0 {name=l39 lab=GND}
-C {lab_pin.sym} -40 -420 0 0 {name=l40 lab=vdd}
-C {lab_pin.sym} -40 -380 0 0 {name=l41 lab=GND}
+C {lab_pin.sym} 0 -430 0 0 {name=l49 lab=gcode[2]}
+C {lab_pin.sym} 0 -370 0 0 {name=l50 lab=GND}
+C {lab_pin.sym} -40 -420 0 0 {name=l51 lab=vdd}
+C {lab_pin.sym} -40 -380 0 0 {name=l52 lab=GND}
 C {vcvs.sym} 100 -400 0 0 {name=Eg3 value=0}
-C {lab_pin.sym} 100 -430 0 0 {name=l42 lab=gcode[3]}
-C {lab_pin.sym} 100 -370 0 0 {name=l43 lab=GND}
-C {lab_pin.sym} 60 -420 0 0 {name=l44 lab=vdd}
-C {lab_pin.sym} 60 -380 0 0 {name=l45 lab=GND}
-C {isource.sym} -600 300 0 0 {name=Itail value=3.333u}
-C {lab_pin.sym} -600 270 0 0 {name=l46 lab=vdd}
-C {lab_pin.sym} -600 330 0 0 {name=l47 lab=vt}
-C {sky130_fd_pr/nfet_01v8.sym} -480 400 0 0 {name=Mref
-L=1
-W=1.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} -460 370 0 1 {name=l48 lab=vt}
-C {lab_pin.sym} -500 400 0 0 {name=l49 lab=vt}
-C {lab_pin.sym} -460 430 0 1 {name=l50 lab=GND}
-C {lab_pin.sym} -460 400 0 1 {name=l51 lab=GND}
+C {lab_pin.sym} 100 -430 0 0 {name=l53 lab=gcode[3]}
+C {lab_pin.sym} 100 -370 0 0 {name=l54 lab=GND}
+C {lab_pin.sym} 60 -420 0 0 {name=l55 lab=vdd}
+C {lab_pin.sym} 60 -380 0 0 {name=l56 lab=GND}
 C {bsource.sym} 0 300 0 0 {name=Bla VAR=V FUNC="0.6 + 1e6 * (i(Vap) + i(Van))" m=1}
-C {lab_pin.sym} 0 270 0 0 {name=l52 lab=vla0}
-C {lab_pin.sym} 0 330 0 0 {name=l53 lab=GND}
+C {lab_pin.sym} 0 270 0 0 {name=l57 lab=vla0}
+C {lab_pin.sym} 0 330 0 0 {name=l58 lab=GND}
 C {res.sym} 100 300 0 0 {name=Rla value=1k m=1}
-C {lab_pin.sym} 100 270 0 0 {name=l54 lab=vla0}
-C {lab_pin.sym} 100 330 0 0 {name=l55 lab=vla}
+C {lab_pin.sym} 100 270 0 0 {name=l59 lab=vla0}
+C {lab_pin.sym} 100 330 0 0 {name=l60 lab=vla}
 C {capa.sym} 200 300 0 0 {name=Cla value=1 m=1}
-C {lab_pin.sym} 200 270 0 0 {name=l56 lab=vla}
-C {lab_pin.sym} 200 330 0 0 {name=l57 lab=GND}
+C {lab_pin.sym} 200 270 0 0 {name=l61 lab=vla}
+C {lab_pin.sym} 200 330 0 0 {name=l62 lab=GND}
 C {bsource.sym} 400 300 0 0 {name=Blb VAR=V FUNC="0.6 + 100 * ((v(bp) + v(bn)) / 2 - v(cm))" m=1}
-C {lab_pin.sym} 400 270 0 0 {name=l58 lab=vlb0}
-C {lab_pin.sym} 400 330 0 0 {name=l59 lab=GND}
+C {lab_pin.sym} 400 270 0 0 {name=l63 lab=vlb0}
+C {lab_pin.sym} 400 330 0 0 {name=l64 lab=GND}
 C {res.sym} 500 300 0 0 {name=Rlb value=1k m=1}
-C {lab_pin.sym} 500 270 0 0 {name=l60 lab=vlb0}
-C {lab_pin.sym} 500 330 0 0 {name=l61 lab=vlb}
+C {lab_pin.sym} 500 270 0 0 {name=l65 lab=vlb0}
+C {lab_pin.sym} 500 330 0 0 {name=l66 lab=vlb}
 C {capa.sym} 600 300 0 0 {name=Clb value=1 m=1}
-C {lab_pin.sym} 600 270 0 0 {name=l62 lab=vlb}
-C {lab_pin.sym} 600 330 0 0 {name=l63 lab=GND}
+C {lab_pin.sym} 600 270 0 0 {name=l67 lab=vlb}
+C {lab_pin.sym} 600 330 0 0 {name=l68 lab=GND}
 C {capa.sym} 800 300 0 0 {name=Cgp value=1 m=1}
-C {lab_pin.sym} 800 270 0 0 {name=l64 lab=bp}
-C {lab_pin.sym} 800 330 0 0 {name=l65 lab=gp}
+C {lab_pin.sym} 800 270 0 0 {name=l69 lab=bp}
+C {lab_pin.sym} 800 330 0 0 {name=l70 lab=gp}
 C {res.sym} 800 400 0 0 {name=Rgp value=1e12 m=1}
-C {lab_pin.sym} 800 370 0 0 {name=l66 lab=gp}
-C {lab_pin.sym} 800 430 0 0 {name=l67 lab=cm}
+C {lab_pin.sym} 800 370 0 0 {name=l71 lab=gp}
+C {lab_pin.sym} 800 430 0 0 {name=l72 lab=cm}
 C {capa.sym} 900 300 0 0 {name=Cgn value=1 m=1}
-C {lab_pin.sym} 900 270 0 0 {name=l68 lab=bn}
-C {lab_pin.sym} 900 330 0 0 {name=l69 lab=gn}
+C {lab_pin.sym} 900 270 0 0 {name=l73 lab=bn}
+C {lab_pin.sym} 900 330 0 0 {name=l74 lab=gn}
 C {res.sym} 900 400 0 0 {name=Rgn value=1e12 m=1}
-C {lab_pin.sym} 900 370 0 0 {name=l70 lab=gn}
-C {lab_pin.sym} 900 430 0 0 {name=l71 lab=cm}
+C {lab_pin.sym} 900 370 0 0 {name=l75 lab=gn}
+C {lab_pin.sym} 900 430 0 0 {name=l76 lab=cm}
 C {code_shown.sym} -600 900 0 0 {name=control only_toplevel=false
-value=".nodeset v(bp)=1.15 v(bn)=1.15 v(vlb)=0.6 v(vla)=0.6
-.temp 27
+value=".temp 27
 .control
 set num_threads=1
 * gcode 0

@@ -89,6 +89,12 @@ def solve(tables, cell, vdd, ibias):
     return {"vn": vn, "vsg": vsg, "nodes": nodes, "legs": legs, "supply": supply, "resistor_ohms": ohms}
 
 
+def bench_point(tables, cell, bench):
+    """Supply, common mode and slice tail gate that the bias cell gives a bench of the gyrator."""
+    point = solve(tables, cell, bench["vdd"], bench["ibias"])
+    return {"vdd": bench["vdd"], "vcm": point["nodes"]["vcm"], "vtail": point["nodes"]["vtail_gyrator"]}
+
+
 def slice_current(tables, gyrator_cell, vcm, vtail):
     """Tail current of one base slice of the gyrator with its nodes at vcm."""
     entry = next(item for item in gyrator.slices(gyrator_cell)["slices"] if item["group"] == "base")

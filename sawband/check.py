@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from . import cellbench, corners, gyrator, netlist, pair, spice, tables
+from . import bias, cellbench, corners, gyrator, netlist, pair, spice, tables
 
 TOLERANCE = 0.05
 G_N_FLOOR = 0.1e-6
@@ -66,7 +66,11 @@ def gyrator_rows(root, corner_names=("tt", "slow_hot", "fast_cold"), codes=gyrat
     if not source.is_file():
         raise CheckError(f"no bench deck {source}; run make decks")
     deck = source.read_text()
-    bias = gyrator.bench_bias(deck)
+    bench = gyrator.bench_bias(deck)
+    bias_path = root / "build" / "netlist" / "bias.spice"
+    if not bias_path.is_file():
+        raise CheckError(f"no schematic netlist {bias_path}")
+    bias_cell = netlist.flatten(bias_path.read_text(), "bias")
     folders = {"schematic": "netlist", "extracted": "extracted"}
     names = [f"{kind}_{part}_us_{int(frequency / 1e6)}_g{code}" for code in codes for kind in ("ya", "yp")
              for part in ("re", "im") for frequency in gyrator.FREQUENCIES]
@@ -74,7 +78,7 @@ def gyrator_rows(root, corner_names=("tt", "slow_hot", "fast_cold"), codes=gyrat
     for name in corner_names:
         corner = corners.find(name, root / corners.LIMITS_FILE)
         table_set = tables.Tables(name, root / tables_dir)
-        corner_bias = dict(bias, vdd=corner.vdd)
+        corner_bias = bias.bench_point(table_set, bias_cell, dict(bench, vdd=corner.vdd))
         for view in views:
             paths = {cell: root / "build" / folders[view] / f"{cell}.spice" for cell in (gyrator.CELL, gyrator.CAPACITOR)}
             for path in paths.values():

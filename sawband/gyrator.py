@@ -3,7 +3,8 @@
 import math
 import re
 
-from .pair import PairError, _finger, bench_sources, device_total, solve_root
+from . import netlist
+from .pair import PairError, _finger, device_total, solve_root
 
 CELL = "gm_gyrator"
 CAPACITOR = "cap_node_b"
@@ -14,10 +15,17 @@ RAILS = ("vdd", "vss")
 
 
 def bench_bias(deck_text):
-    """Supply, common mode, tail reference and its device, from the gyrator bench."""
-    values = bench_sources(deck_text, "Itail", "vt")
-    values["tail"] = values.pop("current")
+    """Supply and reference current of a bench that biases its cells from the bias cell."""
+    values = {}
+    for name, source in (("vdd", "Vdd"), ("ibias", "Ibias")):
+        match = re.search(rf"^{source}\s+\S+\s+\S+\s+(\S+)\s*$", deck_text, re.M | re.I)
+        if not match:
+            raise PairError(f"the bench deck has no {source} source")
+        values[name] = netlist.number(match.group(1))
+    if not re.search(r"^x\S*\s.*\sbias\s*$", deck_text, re.M | re.I):
+        raise PairError("the bench deck has no bias cell")
     return values
+
 
 
 def _other(device, net):
@@ -126,10 +134,8 @@ def on_groups(cell, code):
 
 def operating_point(tables, cell, bias, code):
     """Tail gate, tail nodes and load gate of every slice at a gcode, with both sides at the common mode."""
-    vdd, vcm = bias["vdd"], bias["vcm"]
+    vdd, vcm, vtail = bias["vdd"], bias["vcm"], bias["vtail"]
     found = slices(cell)
-    reference, reference_count = _finger(tables, bias["reference"])
-    vtail = solve_root(lambda v: reference.at(v, v)["id"] * reference_count - bias["tail"], 0.05, 1.75, "vtail")
     active = on_groups(cell, code)
     points, current = [], 0.0
     for entry in found["slices"]:

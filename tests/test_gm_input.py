@@ -16,16 +16,16 @@ Vip inp cm 0 ac 0
 Vin inn cm 0 ac 0
 Vop outp cm 0 ac 0.5
 Von outn cm 0 ac -0.5
-Itail vdd vt 132u
+Itail vdd vt 133.3u
 XMr vt vt 0 0 sky130_fd_pr__nfet_01v8 L=1 W=32 nf=8
 Bload vl0 0 V=0.6+1e6*(i(Vop)+i(Von))
-Rf vl0 vload 1g
+Rf vl0 vload 1k
 Cf vload 0 1
 Xdut inp inn outp outn vt vload vdd 0 gm_input
 .control
 set num_threads=1
 op
-let pair_id = -i(vdd) - 132u
+let pair_id = -i(vdd) - 133.3u
 print pair_id
 ac lin 1 25meg 25meg
 let y12 = -i(vip) / v(outp)
@@ -46,5 +46,5 @@ def test_neutralised_reverse_capacitance_is_below_the_cascade_limit(root, run_fo
     found["pair_id"] /= 2
     print(f"{view}: pair device {found['pair_id'] * 1e6:.1f} uA, "
           f"reverse capacitance of the cell {found['reverse_ff']:.3f} fF")
-    assert found["pair_id"] == pytest.approx(66e-6, rel=0.05)
+    assert found["pair_id"] == pytest.approx(66.7e-6, rel=0.05)
     assert abs(found["reverse_ff"]) < CRITICAL_FF

@@ -4,6 +4,7 @@ import re
 
 import pytest
 
+from sawband import bias as bias_model
 from sawband import cellbench, corners, gyrator, netlist, relations, spice, tables
 
 OMEGA = 2 * math.pi * 25e6
@@ -64,40 +65,52 @@ Vsi ap api 0
 Vsn an ani 0
 Xin cm cm api ani vti vli vdd GND gm_input
 Itaili vdd vti {tail}
-XMrefi vti vti GND GND sky130_fd_pr__nfet_01v8 L={l:g} W={w:g} nf={nf:g}
+XMrefi vti vti GND GND sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 m=8
 Bli vli0 GND V = 0.6 - 1e6 * (i(Vsi) + i(Vsn))
-Rli vli0 vli 1g
+Rli vli0 vli 1k
 Cli vli GND 1
 """
 
-PROBES = {"fb_pair": ("xfb.xmpair_p", "nfet"), "fb_load": ("xfb.xmload_p", "pfet"),
-          "fwd_pair": ("xfwd.xmpair_p", "nfet"), "fwd_load": ("xfwd.xmload_p", "pfet"),
-          "in_pair": ("xin.xmpair_p", "nfet"), "in_load": ("xin.xmload_p", "pfet")}
+CODE = 8
+INPUT_TAIL = 133.3e-6
 
 
-def terms_deck(root):
-    """The gyrator bench with the input stage on node A and probes of every term."""
+def on_slices(cell, code):
+    """Instance names of the slices that a code turns on, from the flattened schematic."""
+    active = gyrator.on_groups(cell, code)
+    return sorted({entry["pair_p"][0]["name"].split("/")[0] for entry in gyrator.slices(cell)["slices"]
+                   if entry["group"] in active})
+
+
+def terms_deck(root, slices):
+    """The gyrator bench at one code with the input stage on node A and probes of every term."""
     text = (root / "build" / "bench" / "gyrator.spice").read_text()
     text = re.sub(r"^\.control$.*?^\.endc$", "", text, flags=re.S | re.M)
-    cells = root / "build" / "netlist"
-    design_tail = 132e-6
-    stage = INPUT_STAGE.format(netlist=cells / "gm_input.spice", tail=design_tail, l=1, w=32, nf=8)
-    lines = [".control", "set num_threads=1", "op"]
-    for name, (path, kind) in PROBES.items():
+    stage = INPUT_STAGE.format(netlist=root / "build" / "netlist" / "gm_input.spice", tail=INPUT_TAIL)
+    lines = [".control", "set num_threads=1"]
+    lines += [f"alter @eg{bit}[gain] = {(CODE >> bit) & 1}" for bit in range(4)]
+    lines.append("op")
+    probes = {"in_pair": ["xin.xmpair_p.msky130_fd_pr__nfet_01v8"], "in_load": ["xin.xmload_p.msky130_fd_pr__pfet_01v8"]}
+    for stage_name in ("fwd", "fb"):
+        probes[f"{stage_name}_pair"] = [f"x{stage_name}.{name}.xmpair_p.msky130_fd_pr__nfet_01v8" for name in slices]
+        probes[f"{stage_name}_load"] = [f"x{stage_name}.{name}.xmload_p.msky130_fd_pr__pfet_01v8" for name in slices]
+    for name, paths in probes.items():
         for quantity in ("gm", "gds"):
-            lines += [f"let {name}_{quantity} = @m.{path}.msky130_fd_pr__{kind}_01v8[{quantity}]",
-                      f"print {name}_{quantity}"]
+            lines.append(f"let {name}_{quantity} = " + " + ".join(f"@m.{path}[{quantity}]" for path in paths))
+            lines.append(f"print {name}_{quantity}")
     lines += ["ac lin 1 25meg 25meg", "let ya = -i(vap) / v(ap)", "let ya_re = real(ya)", "let ya_im = imag(ya)",
               "print ya_re ya_im", "alter rgp = 1m", "alter rgn = 1m", "ac lin 1 25meg 25meg",
               "let yp = -i(vap) / v(ap)", "let yp_re = real(yp)", "let yp_im = imag(yp)", "print yp_re yp_im",
               ".endc"]
-    return cellbench.deck(text.replace("\n.end\n", stage + "\n".join(lines) + "\n.end\n"), "tt")
+    return cellbench.deck(text.replace("\n.end\n", stage + "\n".join(lines) + "\n.end\n"), "tt"), list(probes)
 
 
 @pytest.mark.spice
 def test_each_conductance_term_within_two_percent_of_the_net(root, run_folder):
-    output = spice.run(terms_deck(root), run_folder)
-    names = [f"{name}_{quantity}" for name in PROBES for quantity in ("gm", "gds")] + ["ya_re", "ya_im", "yp_re", "yp_im"]
+    gyrator_cell = netlist.flatten((root / "build" / "netlist" / "gm_gyrator.spice").read_text(), gyrator.CELL)
+    deck, probes = terms_deck(root, on_slices(gyrator_cell, CODE))
+    output = spice.run(deck, run_folder)
+    names = [f"{name}_{quantity}" for name in probes for quantity in ("gm", "gds")] + ["ya_re", "ya_im", "yp_re", "yp_im"]
     found = spice.results(output, names)
 
     # Measure the delay term from the loop that ngspice gives, with gm and G_B from its operating point
@@ -112,30 +125,46 @@ def test_each_conductance_term_within_two_percent_of_the_net(root, run_folder):
     net = found["ya_re"]
 
     # Predict the same terms from the tables
-    deck = (root / "build" / "bench" / "gyrator.spice").read_text()
-    bias = gyrator.bench_bias(deck)
     table_set = tables.Tables("tt", root / tables.TABLE_DIR)
-    gyrator_cell = netlist.subcircuit((root / "build" / "netlist" / "gm_gyrator.spice").read_text(), gyrator.CELL)
-    input_cell = netlist.subcircuit((root / "build" / "netlist" / "gm_input.spice").read_text(), "gm_input")
-    capacitor = netlist.subcircuit((root / "build" / "netlist" / "cap_node_b.spice").read_text(), gyrator.CAPACITOR)
-    result = gyrator.admittance(table_set, gyrator_cell, capacitor, bias, 25e6)
-    stage = result["forward"]
-    point = result["point"]
-    input_reference = {"name": "XMrefi", "d": "vti", "g": "vti", "s": "GND", "b": "GND", "model": "nfet_01v8",
-                       "w": 32.0, "l": 1.0, "nf": 8.0, "m": 1.0}
-    input_point = gyrator.operating_point(table_set, input_cell, dict(bias, tail=132e-6, reference=input_reference))
+    bias_cell = netlist.flatten((root / "build" / "netlist" / "bias.spice").read_text(), "bias")
+    bias = bias_model.bench_point(table_set, bias_cell,
+                                  gyrator.bench_bias((root / "build" / "bench" / "gyrator.spice").read_text()))
+    input_cell = netlist.flatten((root / "build" / "netlist" / "gm_input.spice").read_text(), "gm_input")
+    capacitor = netlist.flatten((root / "build" / "netlist" / "cap_node_b.spice").read_text(), gyrator.CAPACITOR)
+    result = gyrator.admittance(table_set, gyrator_cell, capacitor, bias, 25e6, CODE)
+    stage, point = result["forward"], result["point"]
     vcm, vdd = bias["vcm"], bias["vdd"]
+    active = point["active"]
+    slices = point["found"]["slices"]
+    on = [(entry, state) for entry, state in zip(slices, point["slices"]) if state["on"]]
+    gyrator_gds = sum(gyrator.device_total(table_set, entry["pair_p"], vcm - state["node"], vcm - state["node"],
+                                           state["node"])["gds"] for entry, state in on)
+    load_gds = sum(gyrator.device_total(table_set, point["found"]["loads"][name]["load_p"], point["load_vsg"],
+                                        vdd - vcm, 0.0)["gds"] for name in active)
+    input_reference = {"name": "XMrefi", "d": "vti", "g": "vti", "s": "GND", "b": "GND", "model": "nfet_01v8",
+                       "w": 4.0, "l": 1.0, "nf": 1.0, "m": 8.0}
+    input_roles = gyrator.plain_roles(input_cell)
+    reference, count = gyrator._finger(table_set, input_reference)
+    vti = gyrator.solve_root(lambda v: reference.at(v, v)["id"] * count - INPUT_TAIL, 0.05, 1.75, "vti")
 
-    def device_gds(cell_point, role, vgs, vds, vsb):
-        return gyrator.device_total(table_set, cell_point["roles"][role], vgs, vds, vsb)["gds"]
+    def input_balance(node):
+        drive = vcm - node
+        through = sum(gyrator.device_total(table_set, input_roles[side], drive, drive, node)["id"]
+                      for side in ("pair_p", "pair_n"))
+        return through - gyrator.device_total(table_set, input_roles["tail"], vti, node, 0.0)["id"]
 
-    drive, input_drive = vcm - point["tail"], vcm - input_point["tail"]
+    input_node = gyrator.solve_root(input_balance, 0.01, vcm - 0.01, "the input tail node")
+    input_drive = vcm - input_node
+    input_current = gyrator.device_total(table_set, input_roles["pair_p"], input_drive, input_drive, input_node)["id"]
+    input_vsg = gyrator.solve_root(lambda v: gyrator.device_total(table_set, input_roles["load_p"], v, vdd - vcm,
+                                                                  0.0)["id"] - input_current, 0.05, 1.75, "vli")
     node_b = result["node_b"]
     tau_tool = gyrator.loop_delay(stage, stage, OMEGA)
-    predicted = {"input gds": device_gds(input_point, "pair_p", input_drive, input_drive, input_point["tail"]),
-                 "gyrator gds": device_gds(point, "pair_p", drive, drive, point["tail"]),
-                 "loads": device_gds(point, "load_p", point["load_vsg"], vdd - vcm, 0.0)
-                 + device_gds(input_point, "load_p", input_point["load_vsg"], vdd - vcm, 0.0),
+    predicted = {"input gds": gyrator.device_total(table_set, input_roles["pair_p"], input_drive, input_drive,
+                                                   input_node)["gds"],
+                 "gyrator gds": gyrator_gds,
+                 "loads": load_gds + gyrator.device_total(table_set, input_roles["load_p"], input_vsg, vdd - vcm,
+                                                          0.0)["gds"],
                  "delay term": relations.delay_conductance(stage["y21"].real, stage["y21"].real,
                                                            node_b.imag / OMEGA, tau_tool)}
     print(f"net node-A conductance {net * 1e6:.3f} uS; C_B {c_b * 1e12:.3f} pF, tau {tau * 1e12:.2f} ps "
@@ -149,8 +178,10 @@ def test_each_conductance_term_within_two_percent_of_the_net(root, run_folder):
 
 def test_garbled_gyrator_inputs_fail(root):
     deck = (root / "build" / "bench" / "gyrator.spice").read_text()
-    with pytest.raises(gyrator.PairError, match="no Itail source"):
-        gyrator.bench_bias(deck.replace("Itail vdd", "* Itail vdd"))
+    with pytest.raises(gyrator.PairError, match="no Ibias source"):
+        gyrator.bench_bias(deck.replace("Ibias vdd", "* Ibias vdd"))
+    with pytest.raises(gyrator.PairError, match="no bias cell"):
+        gyrator.bench_bias(deck.replace("vdd GND bias\n", "vdd GND other\n"))
     cell = netlist.flatten((root / "build" / "netlist" / "gm_gyrator.spice").read_text(), gyrator.CELL)
     no_load = dict(cell, devices=[device for device in cell["devices"]
                                   if not (device["g"] == "vl2" and device["model"] == "pfet_01v8"
@@ -200,8 +231,7 @@ def test_node_capacitance_counts_a_cross_capacitor_twice(root):
 ])
 def test_wiring_enters_the_two_port_with_its_sign(root, capacitor, changes):
     table_set = tables.Tables("tt", root / tables.TABLE_DIR)
-    deck = (root / "build" / "bench" / "gyrator.spice").read_text()
-    bias = gyrator.bench_bias(deck)
+    bias = {"vdd": 1.8, "vcm": 1.15, "vtail": 0.72}
     cell = netlist.flatten((root / "build" / "netlist" / "gm_gyrator.spice").read_text(), gyrator.CELL)
     point = gyrator.operating_point(table_set, cell, bias, 8)
     plain = gyrator.two_port(table_set, cell, bias, point, OMEGA)
