@@ -149,3 +149,94 @@ could show it, and each held.
      - Not built yet. The crossings are to be run with ``tune`` and ``trim`` against their locked limits, once
        outside CI. The rule stands in the pending row of the crossing study.
      - The crossing runs of ``tune`` and ``trim`` (not written yet).
+
+Signal-swing revision
+---------------------
+
+The plan was revised for the second reading's cases (cascaded resonators, swing, crossings) and read once more
+against its requirements, with small one-thread ngspice runs on single devices and pairs. Three cases were found,
+and each was folded into the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 32 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - T1
+     - Making the gyrator linear by a lower gm/ID or by source degeneration breaks tuning by tail current. At gm/ID 6
+       a fixed pair's gm follows the tail current as I^0.43, so a 4:1 tail gives 1.82:1 in gm, about 2.2:1 in fc
+       with the varactor bank, against the 2.7:1 needed. Degeneration for 1 % linearity leaves about 1.35:1.
+     - high
+     - ``gm_gyrator`` is a set of identical slices (pair, own tail, own loads) at one current density: 8 base slices
+       always on and groups of 1, 2, 4 and 8 switched by ``gcode``, so gm follows the slice count and the linear
+       range does not depend on the code.
+     - The ``gm_gyrator_cell`` bench gives y21 at ``gcode`` 0, 8 and 15 at tt, slow_hot and fast_cold
+       (``doc/cell_bench.rst``). ``tests/test_slice_range.py`` runs the assembled cells at the range ends.
+       ``tests/test_gyrator_swing.py`` takes the describing-function gm of one slice at ss, -40 C, which fails
+       as the listed miss ``tests:miss:slice_swing``. ``tune`` at slow_hot and fast_cold is not written yet.
+   * - T2
+     - 2.8 times the tail current does not fit the stack at a common mode of 1.15 V and 1.62 V. The W 16 um, L 1 um
+       tail settles at 67 % of its target at ss, -40 C, and each load's gds reaches 39 uS at slow_hot.
+     - high
+     - The stack is taken at the slice's own density. Each tail is copied at its own drain voltage from a replica
+       in the ``bias`` cell, and the tool computes every tail from the tables at the solved node voltages.
+     - The ``bias_cell`` bench prints every tail current and bias voltage at tt, slow_hot, fast_cold and ss,
+       -40 C, 1.62 V, and ``tests/test_bias.py`` holds the tool's prediction within 3 % of it. The ``supply`` bench
+       and the sizing's margin report are not written yet.
+   * - T3
+     - The CI estimate added to 50 minutes, not 45, and left out the Monte Carlo code search and the second kick.
+     - medium
+     - Both kicks are applied together in one 3.5 us run, and the budget was recounted (about 52 minutes).
+     - ``.ci/run`` prints each step's wall time. The ``trim`` bench and its RLC tests are not written yet.
+
+Runs at the first cells
+-----------------------
+
+The first five cells were joined into a resonator with ideal common-mode loops and bias sources and run at tt, ss
+(1.62 V, 125 C, passives high) and ff (1.98 V, -40 C, passives low), and 30 off-grid biases of the tool's tables
+were compared with fresh ngspice operating points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 32 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - H1
+     - The top of the range at ss was 30.7 MHz with an 80 uA gyrator tail and no varactor, and about 29 MHz with the
+       bank's least capacitance, against 32.4 MHz for 8 % margin.
+     - high
+     - Tuning by slices, with the span and the node capacitors sized at slow_hot and fast_cold.
+     - ``tests/test_slice_range.py`` puts fc at 36.9 MHz at slow_hot, ``gcode`` 15, with the bank at its least,
+       and at 17.9 MHz at fast_cold, ``gcode`` 0, with the bank at its largest, on the schematic cells (run of this
+       revision). ``tune`` at slow_hot is not written yet.
+   * - H2
+     - Q at ``qcode`` 0 ran from 9.2 (ss) to 48.5 (ff), so at ff no code gave Q of at most 45, and the pair went
+       unstable from ``qcode`` 12 at tt and 9 at ff.
+     - high
+     - A fixed loss at node A where the devices alone give Q above 30, and the qcode step and span sized for Q 30 to
+       45 at every corner.
+     - Not built yet; the sizing and the ``trim`` bench take it.
+   * - H3
+     - Mirrored tails ran 7 to 9 % low, because each tail sat at 0.35 to 0.45 V while its reference diode sat at
+       0.67 to 0.78 V.
+     - medium
+     - Each tail is copied from a replica of its own stage in the ``bias`` cell (the pair devices at vcm over the
+       tail), so the replica's tail sits at the drain voltage of the real one. The tool computes each tail at the
+       solved node voltages.
+     - ``tests/test_bias.py``: the slice tail is 3.32 uA at tt against 3.333 uA, and the tool is within 0.05 % of
+       ngspice at all four corners on the schematic.
+   * - H4
+     - Table lookups off the grid missed in triode near VDS 0 (ID 24 % low), across the 0.2 V VSB steps below 0.1 uA
+       (1.5 to 1.9 % high) and in the first VGS cell (-3.5 %).
+     - medium
+     - The tables are splines over VGS, VDS and VSB with proper end conditions, with ID, gm and gmb divided by their
+       VDS dependence near zero, and a fine VDS grid below 0.3 V.
+     - ``tests/test_tables.py`` at each of the four biases: every error is now under 0.05 %.
