@@ -14,7 +14,7 @@ if {[catch {
     if {![string is integer -strict $base] || $base < 1 || ![string is integer -strict $bits] || $bits < 1} {
         error "$top: base_slices $base and code_bits $bits must be whole numbers of at least 1"
     }
-    set slice_roles {pair tail load}
+    set slice_roles {pair tail load park}
     set switch_roles {inverter_n inverter_p pass_n pass_p tail_off load_off}
     foreach {cell roles} [list gm_slice $slice_roles gm_switch $switch_roles] {
         foreach role $roles {
@@ -30,8 +30,8 @@ if {[catch {
         }
     }
     if {$size(pair.instances) ne {Mpair_p Mpair_n} || $size(load.instances) ne {Mload_p Mload_n} \
-            || $size(tail.instances) ne {Mtail}} {
-        error "gm_slice: expected the pair Mpair_p Mpair_n, the tail Mtail and the loads Mload_p Mload_n"
+            || $size(tail.instances) ne {Mtail} || $size(park.instances) ne {Mpark}} {
+        error "gm_slice: expected the pair Mpair_p Mpair_n, the tail Mtail, the loads Mload_p Mload_n and the park device Mpark"
     }
 
     # Name the source, drain and gate of each switch device, in slot order.
@@ -50,7 +50,7 @@ if {[catch {
     }
 
     # Generate the unit cells
-    foreach {role gates} {pair top tail bottom load bottom} {
+    foreach {role gates} {pair top tail bottom load bottom park top} {
         layout::device ${top}_$role $size($role.device) $size($role.finger_w) $size($role.l) \
             $size($role.fingers) $gates
         layout::device ${top}_${role}_dummy $size($role.device) $size($role.finger_w) $size($role.l) 1 $gates
@@ -90,17 +90,21 @@ if {[catch {
     layout::note "slice columns: $names"
     layout::note "pair sides: [lmap p_first $sides {expr {$p_first ? "pn" : "np"}}]"
 
-    # Space the pair and load devices evenly, two to a column, and the tails one to a column
+    # Space the pair and load devices evenly, two to a column, and the tails and park devices one to a column
     set device_pitch [expr {max([width ${top}_pair], [width ${top}_load]) + $space}]
-    set device_pitch [expr {max($device_pitch, ([width ${top}_tail] + $space + 1) / 2)}]
+    foreach role {tail park} {
+        set device_pitch [expr {max($device_pitch, ([width ${top}_$role] + $space + 1) / 2)}]
+    }
     set device_pitch [expr {$device_pitch + $device_pitch % 2}]
     set half_pitch [expr {$device_pitch / 2}]
 
-    # Build the slots of the three matched rows. The tail stripes of a slice face
-    # each other in the middle of its column, and its tail device's on its p side.
+    # Build the slots of the four matched rows. The tail stripes of a slice face
+    # each other in the middle of its column, and its tail and park devices' are
+    # on its p side. A base slice's park gate is on vdd, a code bit's on gcode.
     set pair_slots {}
     set tail_slots {}
     set load_slots {}
+    set park_slots {}
     foreach group $groups p_first $sides column [lsearch -all $groups *] {
         set x [expr {(2 * $column - ($count - 1)) * $device_pitch}]
         set tail tail$column
@@ -117,10 +121,14 @@ if {[catch {
         }
         lappend tail_slots [dict create instance ${top}_tail_$column cell ${top}_tail x $x gate $tail_gate \
             nets [layout::unit_nets $size(tail.fingers) vss $tail $p_first]]
+        lappend park_slots [dict create instance ${top}_park_$column cell ${top}_park x $x \
+            gate [expr {$group ? "gcode[expr {$group - 1}]" : "vdd"}] \
+            nets [layout::unit_nets $size(park.fingers) vdd $tail $p_first]]
     }
 
     # End every matched row with a dummy at the row's own spacing, tied to its rail
-    foreach role {pair tail load} tie {vss vss vdd} step [list $device_pitch [expr {2 * $device_pitch}] $device_pitch] {
+    set column_pitch [expr {2 * $device_pitch}]
+    foreach role {pair tail load park} tie {vss vss vdd vdd} step [list $device_pitch $column_pitch $device_pitch $column_pitch] {
         set slots [set ${role}_slots]
         set gap [expr {$step - [width ${top}_$role]}]
         set reach [expr {([width ${top}_$role] + [width ${top}_${role}_dummy]) / 2 + $gap}]
@@ -136,7 +144,7 @@ if {[catch {
 
     # Size the array's rings from the extent of its rows
     set extent {}
-    foreach role {pair tail load} {
+    foreach role {pair tail load park} {
         foreach slot [set ${role}_slots] {
             set half [expr {[width [dict get $slot cell]] / 2 + 1}]
             lappend extent [expr {[dict get $slot x] - $half}] [expr {[dict get $slot x] + $half}]
@@ -233,10 +241,41 @@ if {[catch {
     set shield(input) [expr {$track(inn) + $pitch}]
     set pring_y2 [expr {$shield(input) + $pad + $clear + $ring}]
 
-    # Stack the gate tracks of the load row over the n+ ring, vload nearest the row
+    # Place the park row over the n+ ring, gates up
     set nwell_y1 [expr {$pring_y2 + $well_gap}]
     set nring_y1 [expr {$nwell_y1 + $well_over}]
-    set upper_y0 [expr {$nring_y1 + $ring + $clear + $pad}]
+    set park_row [layout::place_row $park_slots [expr {$nring_y1 + $ring + $tap_gap}]]
+    set park_top [tcl::mathfunc::max {*}[lmap item $park_row {lindex [layout::bbox [dict get $item pads]] 3}]]
+
+    # Stack the gate tracks of the park row above it, gcode[0] nearest the row.
+    # A vdd track above them shields the load gate tracks from the code.
+    for {set k 0} {$k < $bits} {incr k} {
+        set park_track(gcode$k) [expr {$park_top + ($k + 1) * $pitch}]
+    }
+    set park_track(vdd) [expr {$park_top + ($bits + 1) * $pitch}]
+
+    # Find the drain stripes of each park device. Its riser to the tail segment
+    # starts on the drain nearest the middle of its column.
+    set parks {}
+    foreach item $park_row {
+        if {[dict get $item cell] ne "${top}_park"} continue
+        lappend parks $item
+        set x [dict get $item x]
+        set drains {}
+        foreach stripe [dict get $item stripes] net [dict get $item nets] {
+            if {$net eq "vdd"} continue
+            set tail $net
+            lassign $stripe sx1 sy1 sx2 sy2
+            lappend drains [layout::middle $stripe]
+            set drain_y [expr {($sy1 + $sy2) / 2}]
+        }
+        set drains [lsort -integer $drains]
+        set nearest [lindex [lsort -real -index 1 [lmap drain $drains {list $drain [expr {abs($drain - $x)}]}]] 0 0]
+        set park_drain($tail) [dict create x $nearest y $drain_y drains $drains]
+    }
+
+    # Stack the gate tracks of the load row over the park tracks, vload nearest the row
+    set upper_y0 [expr {$park_track(vdd) + $pitch}]
     for {set k 0} {$k < $bits} {incr k} {
         set gate_track(vl$k) [expr {$upper_y0 + $k * $pitch}]
     }
@@ -291,10 +330,12 @@ if {[catch {
     }
     set vias [layout::stripes_to_tracks [layout::active [concat $tail_row $pair_row]] $lower]
     for {set column 0} {$column < $count} {incr column} {
-        layout::segment $track(tail) [dict get $vias tail$column]
+        layout::segment $track(tail) [concat [dict get $vias tail$column] [dict get $park_drain(tail$column) x]]
     }
     set via_x [concat [dict get $vias outp] [dict get $vias outn]]
-    set xv [layout::um 0.6]
+
+    # Put the output risers on the column edges either side of the middle, clear of the park risers
+    set xv [expr {$count % 2 ? $device_pitch : $column_pitch}]
     set left [expr {min([tcl::mathfunc::min {*}$via_x], -$xv) - $pitch}]
     foreach y [list $track(vss) $shield(lower) $shield(pair)] {
         layout::tie_to_ring $y $array_x1 $array_x2
@@ -312,11 +353,13 @@ if {[catch {
     layout::hwire metal2 $track(inp) $pad $xmin $reach
     layout::hwire metal2 $track(inn) $pad $xmin $reach
 
-    # Wire the load row: dummies to the n+ ring, sources to the supply rail, gates to their tracks
+    # Wire the load row: dummies to the vdd track of the park row, sources to the supply rail,
+    # gates to their tracks. The dummies stop at that track to stay clear of the park dummies.
     foreach item $load_row {
         if {[dict get $item gate] eq "vdd"} {
             lassign [layout::dummy_cap $item] cx1 cy1 cx2 cy2
-            layout::rect metal1 $cx1 [expr {$nring_y1 + $ring / 2}] $cx2 $cy1
+            layout::rect metal1 $cx1 [expr {$park_track(vdd) - $pad}] $cx2 $cy1
+            layout::via1 [expr {($cx1 + $cx2) / 2}] $park_track(vdd)
         }
     }
     foreach item [concat $load_row $pmos_row] {
@@ -328,6 +371,35 @@ if {[catch {
         }
     }
     set load_drops [layout::gate_drops $load_row [array get gate_track]]
+
+    # Wire the park row: sources and dummies down to the n+ ring, gates to their tracks
+    foreach item $park_row {
+        if {[dict get $item cell] ne "${top}_park"} {
+            layout::dummy_cap $item
+        }
+        foreach stripe [dict get $item stripes] net [dict get $item nets] {
+            if {$net eq "vdd"} {
+                lassign $stripe sx1 sy1 sx2 sy2
+                layout::rect metal1 $sx1 [expr {$nring_y1 + $ring - $layout::overlap}] $sx2 $sy1
+            }
+        }
+    }
+    set park_drops [layout::gate_drops $parks [array get park_track]]
+    layout::tie_to_ring $park_track(vdd) $array_x1 $array_x2
+
+    # Run each park drain down to its own slice's tail segment on a metal3 riser,
+    # joining the drains of a multi-finger device in metal2
+    dict for {net drain} [array get park_drain] {
+        set y [dict get $drain y]
+        set drains [dict get $drain drains]
+        foreach x $drains {
+            layout::via1 $x $y
+        }
+        if {[llength $drains] > 1} {
+            layout::hwire metal2 $y $pad [lindex $drains 0] [lindex $drains end]
+        }
+        layout::riser [dict get $drain x] [list $track(tail) $y]
+    }
 
     # Wire the channel above the loads
     set vias [layout::stripes_to_tracks [layout::active $load_row] [array get upper]]
@@ -353,6 +425,7 @@ if {[catch {
     for {set k 0} {$k < $bits} {incr k} {
         layout::segment $gate_track(vt$k) [concat $riser(vt$k) [dict get $tail_drops vt$k]]
         layout::segment $gate_track(vl$k) [concat $riser(vl$k) [dict get $load_drops vl$k]]
+        layout::segment $park_track(gcode$k) [concat $riser(gcode$k) [dict get $park_drops gcode$k]]
         layout::hwire metal2 $gate_track(gcode$k) $pad $xmin $riser(gcode$k)
     }
 
@@ -400,7 +473,8 @@ if {[catch {
     for {set k 0} {$k < $bits} {incr k} {
         layout::riser $riser(vt$k) [list $gate_track(vt$k) $nmos_track(vt) $pmos_track(vt)]
         layout::riser $riser(vl$k) [list $nmos_track(vl) $gate_track(vl$k) $pmos_track(vl)]
-        layout::riser $riser(gcode$k) [list $gate_track(gcode$k) $strap(nmos,gcode$k) $strap(pmos,gcode$k)]
+        layout::riser $riser(gcode$k) [list $gate_track(gcode$k) $park_track(gcode$k) \
+            $strap(nmos,gcode$k) $strap(pmos,gcode$k)]
         layout::riser $riser(gb$k) [list $strap(nmos,gb$k) $nmos_track(gb) $strap(pmos,gb$k) $pmos_track(gb)]
     }
 
