@@ -51,7 +51,7 @@ CASES = {
                 "dut": "Xdut inp inn outp outn vt vload vdd vdd vdd vdd vdd 0 gm_gyrator"},
     # One slice at ss and -40 C, where the loss of gm is largest
     "slice": {"corner": "ss_cold", "slices": 1, "device": "@m.xdut.xmpair_p.msky130_fd_pr__nfet_01v8",
-              "dut": "Xdut inp inn outp outn vt vload vdd 0 gm_slice"},
+              "dut": "Xdut inp inn outp outn vt vload vdd vdd 0 gm_slice"},
 }
 
 

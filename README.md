@@ -14,17 +14,67 @@ Q can be set apart from fc.
 
 | cell | schematic | layout | state |
 |---|---|---|---|
-| `gm_gyrator` | `xschem/gm_gyrator.sch` | `layout/gm_gyrator.tcl` | drawn and laid out, passes DRC, LVS and extraction in `signoff` |
+| `gm_gyrator` | `xschem/gm_gyrator.sch` (generated), with `gm_slice.sch` and `gm_switch.sch` | `layout/gm_gyrator.tcl` | drawn and laid out, passes DRC, LVS and extraction in `signoff` |
+| `bias` | `xschem/bias.sch` | `layout/bias.tcl` | drawn and laid out, passes DRC, LVS and extraction in `signoff` |
 | `negative_conductance` | `xschem/negative_conductance.sch` | `layout/negative_conductance.tcl` | drawn and laid out, passes DRC, LVS and extraction in `signoff` |
 | `gm_input` | `xschem/gm_input.sch` | `layout/gm_input.tcl` | drawn and laid out, passes DRC, LVS and extraction in `signoff` |
 | `cap_node_b` | `xschem/cap_node_b.sch` | `layout/cap_node_b.tcl` | drawn and laid out, passes DRC, LVS and extraction in `signoff` |
 | `cap_node_a` | `xschem/cap_node_a.sch` | `layout/cap_node_a.tcl` | drawn and laid out, passes DRC, LVS and extraction in `signoff` |
-| every other cell and the `resonator` top | | | not built yet (see `signoff/pending`) |
+| `varactor_bank`, `cmfb` and the `resonator` top | | | not built yet (see `signoff/pending`) |
 
 The sizes of every view come from `design/resonator.toml`, which holds a first cut until the sizing command is
-built. `sawband annotate` writes them into the schematics and `sawband layout-sizes` into a Tcl include that the
-layout scripts read, so a new sizing changes every view. The cell benches and their figures, schematic against
-extracted, are in `doc/cell_bench.rst`, and the project's design review is in `doc/design_review.rst`.
+built. `sawband annotate` writes them into the schematics, and writes the gyrator's schematic whole from its slice
+count, and `sawband layout-sizes` writes them into a Tcl include that the layout scripts read, so a new sizing
+changes every view. The cell benches and their figures, schematic against extracted, are in `doc/cell_bench.rst`,
+and the project's design review is in `doc/design_review.rst`.
+
+## Gyrator
+
+Each gyrator transconductor is a set of identical slices at one current density, so that its gm follows the number
+of slices that are on and its linear range, VGS and headroom do not depend on the code. A slice is an NMOS pair
+(W 1 um, L 0.5 um) with its own tail (W 1.5 um, L 1 um, 3.33 uA), two PMOS loads (W 1.5 um, L 1 um) and a park
+device. Eight base slices are always on, and `gcode[3:0]` switches groups of 1, 2, 4 and 8 more, so 8 to 23 slices
+are on (2.9:1, largest step 12.5 %). The same code drives both gyrators.
+
+| pin | function |
+|---|---|
+| `inp`, `inn` | inputs (node A for the forward cell, node B for the feedback cell) |
+| `outp`, `outn` | outputs, whose drains are crossed in the forward cell |
+| `vtail` | slice tail gate from the bias cell |
+| `vload` | PMOS load gate from the node's common-mode loop |
+| `gcode[3:0]` | slice code, 1.62 to 1.98 V CMOS levels |
+| `vdd`, `vss` | supply |
+
+One `gm_switch` a code bit passes `vtail` and `vload` to the gates of its group through transmission gates when
+the bit is set. When it is clear, the group's tail gates are pulled to `vss` and its load gates to `vdd`, and each
+slice's park device (a PMOS from its own tail node to `vdd`, gated by the bit) pulls the tail node to `vdd`. The
+pair of an off slice then sits cut off at VGS 0, with its capacitances fixed by the bias rather than by leakage.
+No switch is in the signal or current path, and the tail nodes of different slices are never joined.
+
+The layout places the slice columns so that every group has one centroid, with bit 0's single slice in the middle,
+alternates the order of the p and n devices between mirrored columns, and puts dummies at the ends of every row.
+
+## Bias
+
+The `bias` cell sinks the 10 uA reference at `ibias` and makes every bias of the block from it. A diode of six
+fingers (nfet W 2 um, L 4 um) and its copies turn the reference into a PMOS mirror of 1.67 uA a finger, which feeds
+a replica of each stage: four slice tails under the pair devices of four slices with their gates at `vcm`, and one
+input-stage tail finger under two input-pair fingers. Each replica's tail node therefore sits where the real tail
+node sits, and the real tail copies the replica at its own drain voltage. A further copy of the reference through a
+poly resistor from `vdd` makes `vcm`.
+
+| pin | function |
+|---|---|
+| `ibias` | 10 uA reference, sunk |
+| `vcm` | common-mode reference, `vdd` less 10 uA through about 46 kOhm (1.08 to 1.57 V over the corners) |
+| `vtail_gyrator` | slice tail gate of both gyrators (3.33 uA a slice) |
+| `vtail_input` | tail gate of `gm_input` (133 uA) |
+| `qbias` | gate of the negative-conductance DAC units (0.104 uA a unit) |
+| `vdd`, `vss` | supply |
+
+`vcm` sits a fixed drop below `vdd`, so every PMOS load keeps about 0.47 V at every supply (0.54 V at slow_hot and
+0.40 V at fast_cold with the resistor's corners) and the slice tails keep at least 0.33 V. The `vcm` pin is a
+reference for gates only and must take no DC load, because its output impedance is that of the resistor.
 
 ## Set-up
 
@@ -60,32 +110,34 @@ specification, cell, view and fault that is not built or not met yet. No release
 |---|---|
 | `sawband annotate [--check]` | writes the sizes of `design/resonator.toml` into the schematics, or reports the ones that differ |
 | `sawband layout-sizes FILE` | writes the Tcl include of the layout scripts |
-| `sawband cellbench [--table FILE]` | runs the cell benches on the schematic and extracted netlists and prints the tables |
-| `sawband tables [--corner NAME] [--jobs N]` | sweeps the devices of the design and the passives at every locked corner into `build/tables` |
+| `sawband cellbench [BENCH ...] [--corner NAME] [--table FILE]` | runs the cell benches on the schematic and extracted netlists at their corners and prints the tables |
+| `sawband tables [--corner NAME] [--jobs N]` | sweeps the devices and passives of the design at every locked corner and every crossing of `design/corners.toml` into `build/tables` |
 | `sawband check pair` | predicts G_n and C_n of `negative_conductance` from the tables and compares them with ngspice |
-| `sawband check gyrator [--corner NAME]` | predicts the node-A admittance of the gyrator from the tables and compares it with ngspice |
+| `sawband check gyrator [--corner NAME]` | predicts the node-A admittance of the gyrator at `gcode` 0, 8 and 15 from the tables and compares it with ngspice |
 
 The commands `size`, `predict` and `codes` are not built yet.
 
 ## Tables
 
 `sawband tables` sweeps one finger of every device geometry in `design/resonator.toml` with ngspice, at the
-process, temperature and resistor and capacitor corner of each corner in `signoff/resonator.limits.toml`. The
+process, temperature and resistor and capacitor corner of each corner in `signoff/resonator.limits.toml` and of
+each crossing in `design/corners.toml` (ss at -40 C and 1.62 V, which the bias cell bench runs). The
 models come from the PDK's combined library. Each worker runs one ngspice process with one thread in its own run
 folder under `build/tables/runs`. The tables are stored as numpy archives, one for each geometry at each corner
 (for example `build/tables/tt/nfet_01v8_w3_l0.5.npz`) and one of the passives (`passive.npz`).
 
 | grid | points |
 |---|---|
-| VGS | 0 to 1.8 V in 25 mV steps |
-| VDS | 0 to 50 mV in 5 mV steps, then to 0.3 V in 25 mV steps and to 1.8 V in 50 mV steps |
-| VSB | 0 to 1.2 V in 0.2 V steps |
+| VGS | 0 to 2 V in 25 mV steps |
+| VDS | 0 to 50 mV in 5 mV steps, then to 0.3 V in 25 mV steps and to 2 V in 50 mV steps |
+| VSB | 0 to 2 V in 0.2 V steps |
 | drain noise at 25 MHz | VGS 0.3 to 1.2 V in 50 mV steps, VDS 0.6 V, VSB 0 V |
 
 Each point holds ID, gm, gds, gmb, Cgg, Cgs, Cgd, Cdg, Cdd, Cdb and the gate-edge junction capacitance of one
 finger, with the overlap capacitances included. For a pfet every voltage and current is a magnitude. The junction
 capacitance per area and per perimeter beyond the gate edge, the `cap_var_lvt` C-V curve (W 5 um, L 0.5 um), the
-`cap_mim_m3_1` capacitance per area and the `res_xhigh_po_0p35` resistance per drawn square are tabulated apart.
+`cap_mim_m3_1` capacitance per area and of each MIM unit of the design, the `res_xhigh_po_0p35` resistance per drawn
+square and the resistance of each poly resistor of the design (at 0.1 V) are tabulated apart.
 
 A lookup interpolates every quantity with a tensor-product cubic spline (scipy's `NdBSpline`) across VGS, VDS and
 VSB, of the logarithm for currents and conductances. ID, gm and gmb are zero at VDS 0 and rise over a few kT/q,
@@ -121,14 +173,41 @@ at `qcode` 0 the pair is off and G_n is a leakage figure near zero.
 ## Gyrator check
 
 The `gyrator` bench joins two `gm_gyrator` cells and `cap_node_b`: the forward cell drives node B through crossed
-drains, and the feedback cell drives node A straight. The bench holds node A at the common mode with its drive
-sources and sets the loads of both nodes with ideal common-mode loops. `sawband check gyrator` treats each
-transconductor as a two-port (y11, y12, y21, y22 from the tables, with the wiring of its netlist) and gives the
-node-A admittance
+drains, and the feedback cell drives node A straight. The bias cell sets the slice tails and the common mode, the
+bench holds node A at `vcm` with its drive sources, and ideal common-mode loops set the loads of both nodes.
+`sawband check gyrator` solves the bias cell from the tables, treats each transconductor as a two-port (y11, y12,
+y21, y22 summed over its slices, with the wiring of its netlist) and gives the node-A admittance
 
     Y_A = y11 + y22 + (y21 - y12)^2 / (y22 + y11 + j omega C_B)
 
 for one side of the half circuit, in which the overlap Cgd of the two cells cancels and the intrinsic
-transcapacitance leaves the loop's excess delay. It compares Re(Y_A) and Im(Y_A) at 20, 25 and 30 MHz, and G_P
-from a second run with node B at AC ground, frequency by frequency, with the bench on the schematic netlists and
-on the extracted cells at tt, slow_hot and fast_cold, and fails when an error exceeds 5 %.
+transcapacitance leaves the loop's excess delay. An on slice counts at its solved tail node. An off slice is parked:
+its pair is taken with the node side as the source at VGS 0, where its source capacitance is Cgs and the junction,
+and its transcapacitance equals Cgs. The check compares Re(Y_A) and Im(Y_A) at 20, 25 and 30 MHz, and G_P from a
+second run with node B at AC ground, at `gcode` 0, 8 and 15, on the schematic netlists and on the extracted cells at
+tt, slow_hot and fast_cold, and fails when an error exceeds 5 %.
+
+Before the slices, this check missed by 2.5 to 3.9 % on the extracted cells at slow_hot and fast_cold against 0.5 %
+at tt. The kit shifts the threshold of an instance at those corners by an amount set by its total width, and the
+bench's tail reference was one instance of four fingers while the extracted tail was four single fingers, so the
+tail current differed from the tables' by 1 to 1.5 %. The tables now give each instance form its own shift, and the
+bench takes its tail gate from the bias cell's single-finger replica, so the extracted check is now within 1 % at
+every corner and code.
+
+## Bias check
+
+The `bias_cell` bench drives a gyrator (base slices on), `gm_input` and `negative_conductance` (`qcode` 15) from the
+bias cell, with their nodes held at the bias cell's own `vcm` and their loads off, so that every tail runs at the
+drain voltage that the top gives it. It prints `vcm`, each gate voltage, the tail current of one slice, the input
+tail, one DAC unit and the cell's supply current at tt, slow_hot, fast_cold and ss at -40 C and 1.62 V. The tool
+solves the bias cell from the tables (each mirror and replica at its solved node voltages, the resistor as
+tabulated) and `tests/test_bias.py` holds every figure within 3 % of ngspice on the schematic and extracted cell.
+
+## Range of the first cut
+
+`tests/test_slice_range.py` joins the extracted cells as the top will (two gyrators, both node capacitors,
+`gm_input`, `negative_conductance` at `qcode` 0 and the bias cell), with the planned varactor bank drawn from 63
+kit varactor pairs a side, the 0.25 pF load, the common-mode sense resistors with their 0.1 pF bypass and ideal
+common-mode loops. It finds fc where the imaginary part of the node-A admittance crosses zero and requires at least
+32.4 MHz at slow_hot at `gcode` 15 with the bank at its least capacitance, and at most 18.5 MHz at fast_cold at
+`gcode` 0 with the bank at its largest (8 % beyond 30 and 20 MHz).
