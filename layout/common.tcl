@@ -1100,3 +1100,49 @@ proc layout::transconductor {top} {
     layout::pin vdd [incr index] metal1 [list $xmin $vdd_y1 $xmax $vdd_y2] inout power
     layout::pin vss [incr index] metal1 [list $xmin 0 $xmax $rail] inout ground
 }
+
+# Set the x of each slot so that the diffusions run left to right from x,
+# diff_space apart. Returns the slots and the right edge of the last diffusion.
+proc layout::pack {slots x} {
+    variable diff_space
+    set packed {}
+    foreach slot $slots {
+        lassign [unit [dict get $slot cell] diff] x1 y1 x2 y2
+        dict set slot x [expr {$x + ($x2 - $x1) / 2}]
+        lappend packed $slot
+        set x [expr {$x + $x2 - $x1 + $diff_space}]
+    }
+    return [list $packed [expr {$x - $diff_space}]]
+}
+
+# Generate a poly resistor with the kit's device generator, without its own
+# guard ring, and record its body and the metal1 of its two heads. The
+# generator draws the body upright, so low is the bottom head and high the top.
+proc layout::resistor {name device w l} {
+    variable units
+    set params [sky130::${device}_defaults]
+    dict set params w $w
+    dict set params l $l
+    dict set params guard 0
+    set layers [generate $device $name $params]
+    set body {}
+    set metal {}
+    set all {}
+    dict for {layer rects} $layers {
+        if {$layer in {checkpaint properties labels}} continue
+        set all [concat $all $rects]
+        if {[string match *res $layer]} {
+            set body [concat $body $rects]
+        }
+        if {$layer in {metal1 viali}} {
+            set metal [concat $metal $rects]
+        }
+    }
+    set heads [lsort -integer -index 1 [shapes $metal]]
+    if {$body eq {} || [llength $heads] != 2} {
+        error "resistor $name: found [llength $heads] heads and [llength $body] body rectangles"
+    }
+    set units($name) [dict create body [bbox $body] low [lindex $heads 0] high [lindex $heads 1] \
+        bbox [bbox $all]]
+    return $name
+}
