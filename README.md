@@ -19,6 +19,7 @@ Q can be set apart from fc.
 | `gm_input` | `xschem/gm_input.sch` | `layout/gm_input.tcl` | drawn and laid out, passes DRC, LVS and extraction in `signoff` |
 | `cap_node_b` | `xschem/cap_node_b.sch` | `layout/cap_node_b.tcl` | drawn and laid out, passes DRC, LVS and extraction in `signoff` |
 | `cap_node_a` | `xschem/cap_node_a.sch` | `layout/cap_node_a.tcl` | drawn and laid out, passes DRC, LVS and extraction in `signoff` |
+| `bias` | `xschem/bias.sch` | `layout/bias.tcl` | drawn and laid out, passes DRC, LVS and extraction in `signoff` |
 | every other cell and the `resonator` top | | | not built yet (see `signoff/pending`) |
 
 The sizes of every view come from `design/resonator.toml`, which holds a first cut until the sizing command is
