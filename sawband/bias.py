@@ -13,9 +13,38 @@ def _single(devices, what):
     return devices
 
 
+def _oriented(device):
+    """A device with its source on its rail, or a replica pair's drain on its output, as an extraction may swap them."""
+    rail = {"nfet_01v8": "vss", "pfet_01v8": "vdd"}[device["model"]]
+    if device["d"] == rail or device["g"] == "vcm" and device["s"] in OUTPUTS:
+        return dict(device, d=device["s"], s=device["d"], ad=device["as"], pd=device["ps"],
+                    **{"as": device["ad"], "ps": device["pd"]})
+    return device
+
+
+def _series(resistors, start, end):
+    """The resistors of the one series path from start to end, through nodes that join exactly two."""
+    touching = {}
+    for resistor in resistors:
+        for node in (resistor["a"], resistor["b"]):
+            touching.setdefault(node, []).append(resistor)
+    path, node, used = [], start, set()
+    while node != end:
+        ahead = [r for r in touching.get(node, []) if id(r) not in used]
+        if node != start and len(touching.get(node, [])) != 2 or len(ahead) != 1:
+            raise PairError(f"the divider from {start} to {end} is not one series path at node {node}")
+        resistor = ahead[0]
+        used.add(id(resistor))
+        path.append(resistor)
+        node = resistor["b"] if resistor["a"] == node else resistor["a"]
+        if len(path) > len(resistors):
+            raise PairError(f"the divider from {start} to {end} does not reach {end}")
+    return path
+
+
 def roles(cell):
     """Devices of the bias cell by role, found by their nets."""
-    devices = cell["devices"]
+    devices = [_oriented(device) for device in cell["devices"] if device["model"] in ("nfet_01v8", "pfet_01v8")]
     nfets = [device for device in devices if device["model"] == "nfet_01v8"]
     pfets = [device for device in devices if device["model"] == "pfet_01v8"]
     found = {"reference": _single([d for d in nfets if d["d"] == d["g"] == "ibias"], "reference diode on ibias")}
@@ -38,11 +67,8 @@ def roles(cell):
         found[f"replica_{tag}_pair"] = upper
         found[f"replica_{tag}_tail"] = _single([d for d in nfets if d["d"] == node and d["g"] == output],
                                                f"replica tail under {output}")
-    found["vcm_sink"] = _single([d for d in nfets if d["g"] == "ibias" and d["d"] == "vcm"], "copy sinking vcm")
-    resistors = [r for r in cell["resistors"] if {r["a"], r["b"]} == {"vdd", "vcm"}]
-    if len(resistors) != 1:
-        raise PairError(f"the bias netlist has {len(resistors)} resistors from vdd to vcm, not one")
-    found["vcm_resistor"] = resistors[0]
+    found["divider_top"] = _series(cell["resistors"], "vdd", "vcm")
+    found["divider_bottom"] = _series(cell["resistors"], "vss", "vcm")
     found["qbias_diode"] = _single([d for d in nfets if d["d"] == d["g"] == "qbias"], "qbias diode")
     return found
 
@@ -60,11 +86,11 @@ def solve(tables, cell, vdd, ibias):
     def source(output, voltage):
         return total(f"source_{output}", vsg, vdd - voltage)
 
-    # Solve the common-mode reference: the reference copy through the poly resistor from vdd
-    resistor = found["vcm_resistor"]
-    ohms = tables.resistor(resistor["model"], resistor["l"]) / resistor["m"]
-    vcm = solve_root(lambda v: vdd - v - ohms * total("vcm_sink", vn, v), 0.05, vdd, "vcm")
-    legs = {"vcm": total("vcm_sink", vn, vcm)}
+    # Set the common-mode reference by the divider
+    ohms = {side: sum(tables.resistor(r["model"], r["l"]) / r["m"] for r in found[f"divider_{side}"])
+            for side in ("top", "bottom")}
+    vcm = vdd * ohms["bottom"] / (ohms["top"] + ohms["bottom"])
+    legs = {"vcm": vdd / (ohms["top"] + ohms["bottom"])}
 
     # Solve each replica: the gate node feeds its own tail through the pair devices at vcm
     nodes = {"vcm": vcm}
@@ -86,7 +112,7 @@ def solve(tables, cell, vdd, ibias):
                                 "qbias")
     legs["qbias"] = source("qbias", nodes["qbias"])
     supply = ibias + total("sink", vn, vdd - vsg) + sum(legs.values())
-    return {"vn": vn, "vsg": vsg, "nodes": nodes, "legs": legs, "supply": supply, "resistor_ohms": ohms}
+    return {"vn": vn, "vsg": vsg, "nodes": nodes, "legs": legs, "supply": supply, "divider_ohms": ohms}
 
 
 def bench_point(tables, cell, bench):

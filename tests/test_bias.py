@@ -50,11 +50,14 @@ def test_garbled_bias_netlists_fail(root):
     without = lambda name: dict(cell, devices=[device for device in cell["devices"] if device["name"] != name])
     for name, message in (("XMref", "no reference diode"), ("XMmirror", "no PMOS mirror diode"),
                           ("XMsrc_qbias", "no PMOS source into qbias"), ("XMrep_tail", "no replica tail"),
-                          ("XMsink_vcm", "no copy sinking vcm")):
+                          ("XMrep_input_tail", "no replica tail")):
         with pytest.raises(pair.PairError, match=message):
             bias.roles(without(name))
-    with pytest.raises(pair.PairError, match="0 resistors from vdd to vcm"):
+    with pytest.raises(pair.PairError, match="not one series path at node vdd"):
         bias.roles(dict(cell, resistors=[]))
+    broken = [r for r in cell["resistors"] if r["name"] != "XRvcm_bottom3"]
+    with pytest.raises(pair.PairError, match="not one series path at node b4"):
+        bias.roles(dict(cell, resistors=broken))
     doubled = dict(cell, devices=cell["devices"] + [dict(cell["devices"][1], name="XMsink2", d="other")])
     with pytest.raises(pair.PairError, match="not one PMOS diode"):
         bias.roles(doubled)
@@ -62,6 +65,16 @@ def test_garbled_bias_netlists_fail(root):
 
 def test_a_missing_resistor_table_fails(root, tmp_path):
     cells = cells_of(root)
-    cells["bias"]["resistors"] = [dict(cells["bias"]["resistors"][0], l=7.0)]
+    cells["bias"]["resistors"] = [dict(cells["bias"]["resistors"][0], l=7.0)] + cells["bias"]["resistors"][1:]
     with pytest.raises(tables.TableError, match="no resistor res_xhigh_po_0p69:7 "):
         bias.predict(tables.Tables("tt", root / tables.TABLE_DIR), cells, 1.8, IBIAS)
+
+
+def test_divider_by_hand(root):
+    # Three units over seven of one resistor give 0.7 vdd, whatever the unit
+    table_set = tables.Tables("tt", root / tables.TABLE_DIR)
+    point = bias.solve(table_set, cells_of(root)["bias"], 1.62, IBIAS)
+    unit = table_set.resistor("res_xhigh_po_0p69", 11.4)
+    assert point["divider_ohms"]["top"] == pytest.approx(3 * unit, rel=1e-12)
+    assert point["nodes"]["vcm"] == pytest.approx(0.7 * 1.62, rel=1e-12)
+    assert point["legs"]["vcm"] == pytest.approx(1.62 / (10 * unit), rel=1e-12)

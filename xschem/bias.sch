@@ -211,30 +211,84 @@ C {lab_pin.sym} 1020 70 0 1 {name=l49 lab=qbias}
 C {lab_pin.sym} 980 100 0 0 {name=l50 lab=qbias}
 C {lab_pin.sym} 1020 130 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 1020 100 0 1 {name=l52 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 820 260 0 0 {name=Rvcm
-L=14.7
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1200 400 0 0 {name=Rvcm_top0
+L=11.4
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 820 230 0 1 {name=l53 lab=vdd}
-C {lab_pin.sym} 820 290 0 1 {name=l54 lab=vcm}
-C {lab_pin.sym} 800 260 0 0 {name=l55 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=Msink_vcm
-L=4
-W=2
-nf=1
-mult=6
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
+C {lab_pin.sym} 1200 370 0 1 {name=l100 lab=vdd}
+C {lab_pin.sym} 1200 430 0 1 {name=l101 lab=t1}
+C {lab_pin.sym} 1180 400 0 0 {name=l102 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1300 400 0 0 {name=Rvcm_top1
+L=11.4
+model=res_xhigh_po_0p69
 spiceprefix=X
-}
-C {lab_pin.sym} 820 370 0 1 {name=l60 lab=vcm}
-C {lab_pin.sym} 780 400 0 0 {name=l61 lab=ibias}
-C {lab_pin.sym} 820 430 0 1 {name=l62 lab=vss}
-C {lab_pin.sym} 820 400 0 1 {name=l63 lab=vss}
-T {vcm sits a fixed drop of the reference current in Rvcm below vdd} 600 480 0 0 0.2 0.2 {}
+mult=1}
+C {lab_pin.sym} 1300 370 0 1 {name=l103 lab=t1}
+C {lab_pin.sym} 1300 430 0 1 {name=l104 lab=t2}
+C {lab_pin.sym} 1280 400 0 0 {name=l105 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1400 400 0 0 {name=Rvcm_top2
+L=11.4
+model=res_xhigh_po_0p69
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1400 370 0 1 {name=l106 lab=t2}
+C {lab_pin.sym} 1400 430 0 1 {name=l107 lab=vcm}
+C {lab_pin.sym} 1380 400 0 0 {name=l108 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1500 400 0 0 {name=Rvcm_bottom0
+L=11.4
+model=res_xhigh_po_0p69
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1500 370 0 1 {name=l109 lab=vcm}
+C {lab_pin.sym} 1500 430 0 1 {name=l110 lab=b1}
+C {lab_pin.sym} 1480 400 0 0 {name=l111 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1600 400 0 0 {name=Rvcm_bottom1
+L=11.4
+model=res_xhigh_po_0p69
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1600 370 0 1 {name=l112 lab=b1}
+C {lab_pin.sym} 1600 430 0 1 {name=l113 lab=b2}
+C {lab_pin.sym} 1580 400 0 0 {name=l114 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1700 400 0 0 {name=Rvcm_bottom2
+L=11.4
+model=res_xhigh_po_0p69
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1700 370 0 1 {name=l115 lab=b2}
+C {lab_pin.sym} 1700 430 0 1 {name=l116 lab=b3}
+C {lab_pin.sym} 1680 400 0 0 {name=l117 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1800 400 0 0 {name=Rvcm_bottom3
+L=11.4
+model=res_xhigh_po_0p69
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1800 370 0 1 {name=l118 lab=b3}
+C {lab_pin.sym} 1800 430 0 1 {name=l119 lab=b4}
+C {lab_pin.sym} 1780 400 0 0 {name=l120 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1900 400 0 0 {name=Rvcm_bottom4
+L=11.4
+model=res_xhigh_po_0p69
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1900 370 0 1 {name=l121 lab=b4}
+C {lab_pin.sym} 1900 430 0 1 {name=l122 lab=b5}
+C {lab_pin.sym} 1880 400 0 0 {name=l123 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 2000 400 0 0 {name=Rvcm_bottom5
+L=11.4
+model=res_xhigh_po_0p69
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2000 370 0 1 {name=l124 lab=b5}
+C {lab_pin.sym} 2000 430 0 1 {name=l125 lab=b6}
+C {lab_pin.sym} 1980 400 0 0 {name=l126 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 2100 400 0 0 {name=Rvcm_bottom6
+L=11.4
+model=res_xhigh_po_0p69
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2100 370 0 1 {name=l127 lab=b6}
+C {lab_pin.sym} 2100 430 0 1 {name=l128 lab=vss}
+C {lab_pin.sym} 2080 400 0 0 {name=l129 lab=vss}
+T {vcm is 0.7 vdd from a divider of like units, so the resistor's corner and temperature coefficient cancel} 1200 480 0 0 0.2 0.2 {}
