@@ -240,3 +240,93 @@ were compared with fresh ngspice operating points.
      - The tables are splines over VGS, VDS and VSB with proper end conditions, with ID, gm and gmb divided by their
        VDS dependence near zero, and a fine VDS grid below 0.3 V.
      - ``tests/test_tables.py`` at each of the four biases: every error is now under 0.05 %.
+
+Slices and bias cell
+--------------------
+
+The sliced gyrator, its gate switches, the first-cut node capacitors and the bias cell were proposed in writing and
+given, with the plan and the locked limits, to a reviewer who had no part in them. It worked cases by hand and in
+small one-thread ngspice runs on devices, pairs and a synthetic resonator of the schematic cells with ideal
+common-mode loops. Two revisions followed, each read again by a reviewer who had no part in it. The cases found are
+listed here with the revision that answered them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 32 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - B1
+     - A common mode made as I R plus a pair replica's VGS tracks the poly resistor's corner upward (1.20 V at
+       slow_hot), which leaves the input stage's PMOS loads (W 16 um, L 1 um, 66.7 uA) 38 mV from triode at slow_hot.
+       In a synthetic resonator at slow_hot, ``gcode`` 8, Q at ``qcode`` 15 was 18.1, against 34.6 with the common
+       mode held at 1.15 V.
+     - high
+     - Replaced. The second revision made vcm a fixed drop below vdd (B7 and B8 show why that failed too); the third
+       makes it 0.7 vdd from a divider of like resistors.
+     - The ``bias_cell`` bench prints vcm at four corners, and ``tests/test_bias.py`` holds the tool within 3 % of
+       it. Q at 25 MHz is measured by the ``trim`` bench, not written yet.
+   * - B2
+     - The hand figures of the first proposal at ss, -40 C ran 2 to 3 % below ngspice, from table lookups.
+     - medium
+     - The tables were rebuilt as splines with the H4 cases mended.
+     - ``tests/test_bias.py``: within 0.05 % at ss, -40 C, 1.62 V on the schematic.
+   * - B3
+     - The node-A extras of the range estimate were undercounted (input stage output 95 to 112 fF extracted, the
+       negative conductance's C_n counted once a side instead of twice, off-slice gates 1.2 fF).
+     - low
+     - The range is now measured on the assembled extracted cells rather than estimated.
+     - ``tests/test_slice_range.py``.
+   * - B4
+     - The reference's NMOS copy sits at VDS 0.36 V against 0.76 V in its diode at ss, -40 C, 1.62 V, so every bias
+       current is 2.2 % low there (1.2 % at tt, 1.62 V).
+     - low
+     - Kept for the first cut; the tool computes every current at the solved node voltages, so the prediction
+       holds, and the slice code absorbs the shift of fc. A cascode would remove it.
+     - ``tests/test_bias.py`` at ss, -40 C, 1.62 V.
+   * - B5
+     - The slices' load gate runs from 0.38 to 0.77 V (not 0.5 to 0.9 V), the input stage's down to 0.19 V at ss,
+       -40 C, and the vload pass gates add a pole near 250 MHz inside the common-mode loop, whose gain also scales
+       2.9:1 with ``gcode``.
+     - low
+     - Taken into the common-mode loop's design, which must count the pass gates and both code ends.
+     - The loop-gain runs of the ``cmfb`` cell bench (not written yet).
+   * - B6
+     - The input stage's schematic draws its pair and tail as instances of several fingers, whose corner threshold
+       shift differs from the extracted single fingers (current -1.2 % at fast_cold, +0.8 % at slow_hot).
+     - low
+     - The tables give each instance form its own shift, so the tool predicts either view. The bias cell draws its
+       mirrors as repeated single fingers, so its schematic matches its layout.
+     - ``tests/test_tables.py`` (instance forms at slow_hot and fast_cold).
+   * - B7
+     - With vcm a fixed drop I R below vdd, the input stage's loads fall into triode at 125 C with low or nominal
+       resistors (0.40 V against a saturation voltage of 0.38 V; Q at ``qcode`` 15 of 12.4 at ss, 125 C, 1.62 V,
+       passives low).
+     - high
+     - Replaced by vcm = 0.7 vdd, which leaves every load 0.3 vdd (0.49 V at 1.62 V).
+     - The crossing runs of ``tune`` and ``trim`` (not written yet).
+   * - B8
+     - ngspice drops the declared temperature coefficient of the kit's xhigh_po resistor, whose resistance is an
+       expression, so I R is flat over temperature in simulation while the model declares -2.47e-3 /K. With it, I R
+       would span 0.32 to 0.64 V and vcm would reach 1.21 V at slow_hot and 0.98 V at ss, -40 C, resistors high.
+     - high
+     - No stack voltage is made from one resistor: vcm is a ratio of like units, which cancels the coefficient
+       whether or not the simulator applies it. The tables carry resistance as ngspice gives it.
+     - ``tests/test_bias.py::test_divider_by_hand`` (vcm is exactly 0.7 vdd for any unit resistance). The tables
+       show the same xhigh_po resistance at 27 C and -40 C (run of the tables in this revision).
+   * - B9
+     - An off slice's pair had a floating common source, set by leakage and by the simulator's gmin (0.87 to 0.95 V in
+       ngspice), so its capacitances moved with it and the tool's node-A admittance missed by 5 to 9 % at ``gcode`` 0.
+     - medium
+     - Each slice has a park device that pulls its tail node to vdd when its group is off, so an off pair is cut
+       off at VGS 0 with a set bias. The tool takes the parked pair with its node side as the source.
+     - ``sawband check gyrator`` at ``gcode`` 0, 8 and 15 (within 2.5 % on the schematic and 1 % extracted).
+   * - B10
+     - The replica pairs' drains are the tail gates (0.65 to 0.73 V), so at a high vcm a replica pair nears triode
+       and the tails copy high (+3.4 % at ff, 125 C, 1.98 V, resistors low, with the second revision's vcm).
+     - low
+     - Predicted by the tool from the tables at the solved node voltages; vcm = 0.7 vdd reaches only 1.39 V.
+     - ``tests/test_bias.py`` at fast_cold (1.98 V).
