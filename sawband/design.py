@@ -80,35 +80,35 @@ def _number(table, key, where, kind=float):
     return kind(value)
 
 
-def _capacitor(cell, role, table):
-    where = f"{cell}.{role}"
-    unknown = set(table) - {"instances", "device", "w", "l", "units"}
+def _instances(table, where, known, prefix):
+    """Instance names of an entry, after its keys are checked."""
+    unknown = set(table) - known
     if unknown:
         raise DesignError(f"{where}: unknown keys {sorted(unknown)}")
     instances = table.get("instances")
     if not isinstance(instances, list) or not instances or \
-            not all(isinstance(name, str) and re.fullmatch(r"C\w+", name) for name in instances):
-        raise DesignError(f"{where}: 'instances' must list instance names that start with C")
+            not all(isinstance(name, str) and re.fullmatch(rf"{prefix}\w+", name) for name in instances):
+        raise DesignError(f"{where}: 'instances' must list instance names that start with {prefix}")
+    return tuple(instances)
+
+
+def _capacitor(cell, role, table):
+    where = f"{cell}.{role}"
+    instances = _instances(table, where, {"instances", "device", "w", "l", "units"}, "C")
     w, l = _number(table, "w", where), _number(table, "l", where)
     units = _number(table, "units", where, int)
     if not (2.0 <= w <= 30.0 and 2.0 <= l <= 30.0):
         raise DesignError(f"{where}: a MIM unit of {w} by {l} um is outside the kit's 2 to 30 um")
-    return Capacitor(cell, role, tuple(instances), table["device"], w, l, units)
+    return Capacitor(cell, role, instances, table["device"], w, l, units)
 
 
 def _resistor(cell, role, table):
     where = f"{cell}.{role}"
-    unknown = set(table) - {"instances", "device", "l"}
-    if unknown:
-        raise DesignError(f"{where}: unknown keys {sorted(unknown)}")
-    instances = table.get("instances")
-    if not isinstance(instances, list) or not instances or \
-            not all(isinstance(name, str) and re.fullmatch(r"R\w+", name) for name in instances):
-        raise DesignError(f"{where}: 'instances' must list instance names that start with R")
+    instances = _instances(table, where, {"instances", "device", "l"}, "R")
     l = _number(table, "l", where)
     if l < 0.5:
         raise DesignError(f"{where}: a resistor of L {l} um is under the kit minimum (0.5)")
-    return Resistor(cell, role, tuple(instances), table["device"], l)
+    return Resistor(cell, role, instances, table["device"], l)
 
 
 def _device(cell, role, table):
@@ -117,14 +117,7 @@ def _device(cell, role, table):
         return _capacitor(cell, role, table)
     if table.get("device") in RESISTORS:
         return _resistor(cell, role, table)
-    known = {"instances", "device", "l", "finger_w", "fingers", "binary", "copies"}
-    unknown = set(table) - known
-    if unknown:
-        raise DesignError(f"{where}: unknown keys {sorted(unknown)}")
-    instances = table.get("instances")
-    if not isinstance(instances, list) or not instances or \
-            not all(isinstance(name, str) and re.fullmatch(r"M\w+", name) for name in instances):
-        raise DesignError(f"{where}: 'instances' must list instance names that start with M")
+    instances = _instances(table, where, {"instances", "device", "l", "finger_w", "fingers", "binary", "copies"}, "M")
     device = table.get("device")
     if device not in DEVICES:
         raise DesignError(f"{where}: device {device!r} is not one of {', '.join(DEVICES)}")
@@ -139,7 +132,7 @@ def _device(cell, role, table):
     if not isinstance(binary, bool):
         raise DesignError(f"{where}: 'binary' must be true or false")
     copies = _number(table, "copies", where, int) if "copies" in table else 1
-    return Device(cell, role, tuple(instances), device, l, finger_w, fingers, binary, copies)
+    return Device(cell, role, instances, device, l, finger_w, fingers, binary, copies)
 
 
 def load(path=DESIGN_FILE):
