@@ -11,7 +11,6 @@ if {[catch {
     set terminals {
         reference {vss ibias ibias}
         sink {vss pgate ibias}
-        vcm_sink {vss vcm ibias}
         mirror {vdd pgate pgate}
         source_gyrator {vdd vtail_gyrator pgate}
         source_input {vdd vtail_input pgate}
@@ -25,10 +24,15 @@ if {[catch {
 
     # Read the sizes
     layout::open_cell $top [dict keys $terminals]
-    foreach key {device w l instances} {
-        set size(vcm_resistor.$key) $::sizes($top.vcm_resistor.$key)
+    foreach role {divider_top divider_bottom} {
+        foreach key {device w l instances} {
+            set size($role.$key) $::sizes($top.$role.$key)
+        }
+        if {[llength $size($role.instances)] < 1} {
+            error "$top.$role: expected at least one unit"
+        }
     }
-    foreach role [concat [dict keys $terminals] vcm_resistor] {
+    foreach role [dict keys $terminals] {
         if {[llength $size($role.instances)] != 1} {
             error "$top.$role: expected one instance, got $size($role.instances)"
         }
@@ -41,9 +45,16 @@ if {[catch {
         lassign $nets source($role) drain($role) gate($role)
     }
 
+    # Check that the divider's units are alike, since its ratio rests on matching them
+    foreach key {device w l} {
+        if {$size(divider_top.$key) != $size(divider_bottom.$key)} {
+            error "$top: the divider's top and bottom units differ in $key"
+        }
+    }
+
     # Generate the unit cells, each with the gates on its side of the row
     set sides {
-        reference bottom sink bottom vcm_sink bottom
+        reference bottom sink bottom
         mirror bottom source_gyrator bottom source_input bottom source_qbias bottom
         replica_pair top replica_input_pair top replica_tail top replica_input_tail top
     }
@@ -62,8 +73,7 @@ if {[catch {
     } {
         layout::device ${top}_$dummy $size($role.device) $size($role.finger_w) $size($role.l) 1 $gates
     }
-    layout::resistor ${top}_vcm_resistor $size(vcm_resistor.device) $size(vcm_resistor.w) \
-        $size(vcm_resistor.l)
+    layout::resistor ${top}_divider $size(divider_top.device) $size(divider_top.w) $size(divider_top.l)
 
     # Set spacings in internal units
     set pitch $layout::track_pitch
@@ -81,6 +91,9 @@ if {[catch {
 
     # Keep the poly resistor 0.8 um from every diffusion and gate, past the 0.525 um that Magic's rules ask
     set resistor_gap [layout::um 0.8]
+
+    # Space the divider's units as the kit's generator spaces a resistor array
+    set unit_space [layout::um 0.48]
 
     # Build the slots of a row: the units of the given roles in common-centroid
     # order, alternately mirrored so that like contacts face each other, with a
@@ -135,7 +148,7 @@ if {[catch {
         upvar 1 copies copies
         return [lmap role $roles {set copies($role)}]
     }
-    set roles {reference sink vcm_sink}
+    set roles {reference sink}
     set sink_slots [row_slots $top $roles [counts $roles] sink_dummy vss]
     set roles {mirror source_gyrator source_input source_qbias}
     set source_slots [row_slots $top $roles [counts $roles] source_dummy vdd]
@@ -152,12 +165,52 @@ if {[catch {
     }
     layout::note "sink row: [roles_of $sink_slots]"
     layout::note "source row: [roles_of $source_slots]"
-    layout::note "replica row: [roles_of $pair_slots] [roles_of $tail_slots] vcm_resistor [roles_of $lower_diodes]"
+    layout::note "replica row: [roles_of $pair_slots] [roles_of $tail_slots] [roles_of $lower_diodes]"
     layout::note "upper diode row: [roles_of $upper_diodes]"
 
-    # Measure the resistor, which lies along the replica row
-    lassign [layout::unit ${top}_vcm_resistor bbox] rx1 ry1 rx2 ry2
-    set resistor_length [expr {$ry2 - $ry1}]
+    # Name the divider's nodes from vdd down to vss as the schematic does
+    set top_count [llength $size(divider_top.instances)]
+    set bottom_count [llength $size(divider_bottom.instances)]
+    set nodes [list vdd]
+    for {set k 1} {$k < $top_count} {incr k} {
+        lappend nodes t$k
+    }
+    lappend nodes vcm
+    for {set k 1} {$k < $bottom_count} {incr k} {
+        lappend nodes b$k
+    }
+    lappend nodes vss
+
+    # Order the divider's units about a common centroid, with a dummy at both
+    # ends. The series chain climbs through the top units and comes back down
+    # through the bottom units, so that its links stay short.
+    set order [layout::centroid_order [list $top_count $bottom_count]]
+    set chain [concat [lsearch -all $order 0] [lreverse [lsearch -all $order 1]]]
+
+    # Put the nodes of one parity on the right heads and the rest on the left,
+    # so that every unit takes one node on each side and vcm faces the replicas
+    proc node_side {index top_count} {
+        return [expr {($index - $top_count) % 2 ? "left" : "right"}]
+    }
+    set divider_slots [concat \
+        [list [dict create instance ${top}_divider_dummy_0 name dummy left vss right vss]] \
+        [lrepeat [llength $order] {}] \
+        [list [dict create instance ${top}_divider_dummy_1 name dummy left vss right vss]]]
+    foreach slot $chain index [lsearch -all $chain *] {
+        if {$index < $top_count} {
+            set instance ${top}_divider_top_$index
+            set name [lindex $size(divider_top.instances) $index]
+        } else {
+            set instance ${top}_divider_bottom_[expr {$index - $top_count}]
+            set name [lindex $size(divider_bottom.instances) [expr {$index - $top_count}]]
+        }
+        set item [dict create instance $instance name $name]
+        foreach node [lrange $nodes $index [expr {$index + 1}]] number [list $index [expr {$index + 1}]] {
+            dict set item [node_side $number $top_count] $node
+        }
+        lset divider_slots [expr {$slot + 1}] $item
+    }
+    layout::note "divider, bottom to top: [lmap slot $divider_slots {dict get $slot name}]"
 
     # Stack the replica row's channel over the ground rail. The replica row's
     # sources on vss run down across it to the rail.
@@ -192,6 +245,14 @@ if {[catch {
     }
     set pring_y2 [expr {$y - $pitch + $pad + $clear + $ring}]
 
+    # Stack the divider's units one above the other at the p-ring's left end,
+    # lying along x, and raise the ring where they need more height than the rows
+    lassign [layout::unit ${top}_divider bbox] ux1 uy1 ux2 uy2
+    set unit_pitch [expr {$ux2 - $ux1 + $unit_space}]
+    set divider_height [expr {[llength $divider_slots] * $unit_pitch - $unit_space}]
+    set pring_y2 [expr {max($pring_y2, $pring_y1 + 2 * ($ring + $resistor_gap) + $divider_height)}]
+    set divider_y1 [expr {($pring_y1 + $pring_y2 - $divider_height) / 2}]
+
     # Stack the n-well, the source row, its channel and the supply rail
     set nwell_y1 [expr {$pring_y2 + $well_gap}]
     set nring_y1 [expr {$nwell_y1 + $well_over}]
@@ -210,32 +271,35 @@ if {[catch {
     set source_row [layout::row $source_slots $source_edge]
 
     # Centre the replica row under the sink row, or the sink row over it where
-    # the replicas, the resistor and the diodes need more room
+    # the replicas and the diodes need more room
     set sink_width [lindex [layout::pack $sink_slots 0] 1]
     set replica_width [lindex [layout::pack [concat $pair_slots $tail_slots] 0] 1]
     set lower_width [lindex [layout::pack $lower_diodes 0] 1]
     set upper_width [lindex [layout::pack $upper_diodes 0] 1]
     set diode_width [expr {max($lower_width, $upper_width)}]
-    set width [expr {max($sink_width, $replica_width + 2 * $resistor_gap + $resistor_length + $diode_width)}]
+    set width [expr {max($sink_width, $replica_width + $layout::diff_space + $diode_width)}]
     set left [expr {-$width / 2}]
     set right [expr {$left + $width}]
 
     # Place the replicas from the left and the qbias diodes back from the right
-    lassign [layout::pack [concat $pair_slots $tail_slots] $left] replica_slots replica_x2
+    lassign [layout::pack [concat $pair_slots $tail_slots] $left] replica_slots
     lassign [layout::pack $lower_diodes [expr {$right - $lower_width}]] lower_diodes
     lassign [layout::pack $upper_diodes [expr {$right - $upper_width}]] upper_diodes
     set replica_row [layout::place_row [concat $replica_slots $lower_diodes] $replica_edge]
     set diode_row [layout::place_row $upper_diodes $diode_edge]
 
-    # Lay the resistor along the replica row, low head on the left, midway
-    # between the replicas and the diodes
-    set resistor_x1 [expr {($replica_x2 + $right - $diode_width - $resistor_length) / 2}]
-    set resistor [layout::place ${top}_vcm_resistor_0 ${top}_vcm_resistor \
-        [expr {$resistor_x1 - $ry1}] [expr {$replica_edge + $rx2}] 90]
+    # Place the divider left of the replicas, low heads on the left
+    set divider_x1 [expr {$left - $resistor_gap - ($uy2 - $uy1)}]
+    set divider_units {}
+    foreach slot $divider_slots position [lsearch -all $divider_slots *] {
+        set y [expr {$divider_y1 + $position * $unit_pitch + $ux2}]
+        lappend divider_units [dict merge $slot [layout::place [dict get $slot instance] ${top}_divider \
+            [expr {$divider_x1 - $uy1}] $y 90]]
+    }
     layout::note "units placed, rows span [expr {$left / 200.0}] to [expr {$right / 200.0}] um"
 
-    # Size the rings from the rows
-    set pring_x1 [expr {$left - $tap_gap - $ring}]
+    # Size the rings from the rows and the divider
+    set pring_x1 [expr {$divider_x1 - $resistor_gap - $ring}]
     set pring_x2 [expr {$right + $tap_gap + $ring}]
     lassign [layout::row_span $source_row] sx1 sx2
     set nring_x1 [expr {$sx1 - $tap_gap - $ring}]
@@ -324,22 +388,125 @@ if {[catch {
         layout::via1 $ring_x $gate_track(vcm)
     }
 
-    # Run the resistor's low head up to the vcm gate track
-    lassign [dict get $resistor low] hx1 hy1 hx2 hy2
-    set head_x [expr {($hx1 + $hx2) / 2}]
-    layout::vwire metal1 $head_x $layout::stub_half $hy1 $gate_track(vcm)
-    layout::via1 $head_x $gate_track(vcm)
-    dict lappend drops(gate) vcm $head_x
+    # Gather the divider's heads by side and net
+    foreach side {left right} {
+        set heads($side) [dict create]
+    }
+    foreach item $divider_units {
+        foreach side {left right} key {low high} {
+            lassign [dict get $item $key] hx1 hy1 hx2 hy2
+            dict lappend heads($side) [dict get $item $side] [expr {($hy1 + $hy2) / 2}]
+            set head_box($side) [list $hx1 $hx2]
+        }
+    }
 
-    # Run the resistor's high head up to the supply rail on a metal3 riser
-    lassign [dict get $resistor high] hx1 hy1 hx2 hy2
-    set head_x [expr {($hx1 + $hx2) / 2}]
-    set supply_x $head_x
-    set head_y [expr {($hy1 + $hy2) / 2}]
+    # Tie the dummies' heads and the left vss head across to the ring, and the
+    # right heads of the dummies down or up to it
+    set first [lindex $divider_units 0]
+    set last [lindex $divider_units end]
+    foreach item $divider_units {
+        if {[dict get $item left] eq "vss"} {
+            lassign [dict get $item low] hx1 hy1 hx2 hy2
+            layout::rect metal1 [expr {$pring_x1 + $ring / 2}] $hy1 [expr {$hx1 + $overlap}] $hy2
+        }
+    }
+    lassign [dict get $first high] hx1 hy1 hx2 hy2
+    layout::rect metal1 $hx1 [expr {$pring_y1 + $ring / 2}] $hx2 [expr {$hy1 + $overlap}]
+    lassign [dict get $last high] hx1 hy1 hx2 hy2
+    layout::rect metal1 $hx1 [expr {$hy2 - $overlap}] $hx2 [expr {$pring_y2 - $ring / 2}]
+
+    # List the span of each of the divider's nets along each side and the
+    # heads it takes. Vcm runs on to its gate track, and a vss head on the
+    # right runs to the nearer dummy.
+    set dummy_ys [list [lindex [dict get $heads(right) vss] 0] [lindex [dict get $heads(right) vss] end]]
+    foreach side {left right} {
+        set reaches($side) {}
+        dict for {net ys} $heads($side) {
+            set reach $ys
+            if {$net eq "vss"} {
+                set ys [lrange $ys 1 end-1]
+                if {$side eq "left" || $ys eq {}} continue
+                set y [lindex $ys 0]
+                lappend ys [lindex $dummy_ys [expr {$y - [lindex $dummy_ys 0] > [lindex $dummy_ys 1] - $y}]]
+                set reach $ys
+            }
+            if {$net eq "vcm"} {
+                lappend reach $gate_track(vcm)
+            }
+            set reach [lsort -integer $reach]
+            lappend reaches($side) [list $net [lindex $reach 0] [lindex $reach end] $ys]
+        }
+    }
+
+    # Give each span a track over the heads, vcm the outermost on the right
+    # so that its gate track meets it without crossing another. Spans that
+    # share a track keep a track pitch apart.
+    proc assign_tracks {spans first gap} {
+        set ends {}
+        set tracks [dict create]
+        set spans [lsort -integer -index 1 $spans]
+        set index [lsearch -index 0 $spans $first]
+        if {$index >= 0} {
+            set spans [linsert [lreplace $spans $index $index] 0 [lindex $spans $index]]
+        }
+        foreach span $spans {
+            lassign $span net y1 y2
+            set track 0
+            while {$track < [llength $ends] && [lindex $ends $track] + $gap > $y1} {
+                incr track
+            }
+            if {$track == [llength $ends]} {
+                lappend ends $y2
+            } else {
+                lset ends $track $y2
+            }
+            dict set tracks $net $track
+        }
+        return $tracks
+    }
+    set room [expr {([lindex $head_box(left) 1] - [lindex $head_box(left) 0] - 2 * $pad) / $pitch + 1}]
+    foreach side {left right} {
+        set tracks($side) [assign_tracks $reaches($side) vcm $pitch]
+        set used [llength [lsort -unique [dict values $tracks($side)]]]
+        if {$used > $room} {
+            error "$top: the divider's $side heads need $used tracks and hold $room"
+        }
+        layout::note "divider $side tracks: $tracks($side)"
+    }
+
+    # Run the divider's links on metal2 over the heads and label the nodes
+    # between units
     set vdd_y [expr {($vdd_y1 + $vdd_y2) / 2}]
-    layout::via1 $head_x $head_y
-    layout::via1 $head_x $vdd_y
-    layout::riser $head_x [list $head_y $vdd_y]
+    foreach side {left right} {
+        lassign $head_box($side) hx1 hx2
+        foreach span $reaches($side) {
+            lassign $span net y1 y2 ys
+            set track [dict get $tracks($side) $net]
+            if {$side eq "left"} {
+                set x [expr {$hx1 + $pad + $track * $pitch}]
+            } else {
+                set x [expr {$hx2 - $pad - $track * $pitch}]
+            }
+            layout::vwire metal2 $x $pad [expr {$y1 - $pad}] [expr {$y2 + $pad}]
+            foreach y $ys {
+                layout::via1 $x $y
+            }
+            if {$net eq "vcm"} {
+                set divider_vcm_x $x
+            }
+            if {$net ni {vdd vcm vss}} {
+                box values [expr {$x - $pad}] [expr {$y1 - $pad}] [expr {$x + $pad}] [expr {$y1 + $pad}]
+                label $net c metal2
+            }
+
+            # Take vdd up to the supply rail on a metal3 riser
+            if {$net eq "vdd"} {
+                layout::via1 $x $vdd_y
+                layout::riser $x [list $y1 $vdd_y]
+            }
+        }
+    }
+    dict lappend drops(gate) vcm $divider_vcm_x
 
     # Join each net's tracks and straps on a metal3 riser. The risers stand
     # side by side over the left ends of the sink and source straps, which they must reach.
@@ -352,9 +519,6 @@ if {[catch {
     set nets {ibias pgate vcm qbias vtail_gyrator vtail_input}
     foreach net $nets index [lsearch -all $nets *] {
         set riser($net) [expr {$strap_x1 + $pad + $index * $riser_pitch}]
-        if {abs($riser($net) - $supply_x) < $riser_pitch} {
-            error "$top: the $net riser falls on the resistor's supply riser"
-        }
         if {$riser($net) + $pad > $strap_x2} {
             error "$top: the $net riser falls beyond the sink or source strap"
         }
@@ -375,7 +539,7 @@ if {[catch {
 
     # Run the tracks over their vias and risers, and the port tracks on to the cell edge
     set ports {
-        sink ibias left
+        sink ibias right
         sink vcm right
         source vtail_gyrator right
         source vtail_input right
