@@ -26,6 +26,9 @@ def _series(resistors, start, end):
     """The resistors of the one series path from start to end, through nodes that join exactly two."""
     touching = {}
     for resistor in resistors:
+        # Leave out dummies tied off at both heads, which carry no current
+        if resistor["a"] == resistor["b"]:
+            continue
         for node in (resistor["a"], resistor["b"]):
             touching.setdefault(node, []).append(resistor)
     path, node, used = [], start, set()

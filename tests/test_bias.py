@@ -78,3 +78,12 @@ def test_divider_by_hand(root):
     assert point["divider_ohms"]["top"] == pytest.approx(3 * unit, rel=1e-12)
     assert point["nodes"]["vcm"] == pytest.approx(0.7 * 1.62, rel=1e-12)
     assert point["legs"]["vcm"] == pytest.approx(1.62 / (10 * unit), rel=1e-12)
+
+
+def test_tied_off_dummies_stay_out_of_the_divider(root):
+    cell = cells_of(root)["bias"]
+    dummy = dict(cell["resistors"][0], a="vss", b="vss", body="vss")
+    found = bias.roles(dict(cell, resistors=cell["resistors"] + [dict(dummy, name="XR1"), dict(dummy, name="XR2")]))
+    print(f"divider with two tied-off dummies: {len(found['divider_top'])} top, {len(found['divider_bottom'])} bottom")
+    assert [r["name"] for r in found["divider_top"]] == ["XRvcm_top0", "XRvcm_top1", "XRvcm_top2"]
+    assert len(found["divider_bottom"]) == 7
