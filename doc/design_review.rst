@@ -266,7 +266,7 @@ listed here with the revision that answered them.
        mode held at 1.15 V.
      - high
      - Replaced. The second revision made vcm a fixed drop below vdd (B7 and B8 show why that failed too); the third
-       makes it 0.7 vdd from a divider of like resistors.
+       makes it a fixed fraction of vdd from a divider of like resistors (B11).
      - The ``bias_cell`` bench prints vcm at four corners, and ``tests/test_bias.py`` holds the tool within 3 % of
        it. Q at 25 MHz is measured by the ``trim`` bench, not written yet.
    * - B2
@@ -306,7 +306,7 @@ listed here with the revision that answered them.
        resistors (0.40 V against a saturation voltage of 0.38 V; Q at ``qcode`` 15 of 12.4 at ss, 125 C, 1.62 V,
        passives low).
      - high
-     - Replaced by vcm = 0.7 vdd, which leaves every load 0.3 vdd (0.49 V at 1.62 V).
+     - Replaced by vcm = 2/3 vdd, which leaves every load vdd / 3 (0.54 V at 1.62 V).
      - The crossing runs of ``tune`` and ``trim`` (not written yet).
    * - B8
      - ngspice drops the declared temperature coefficient of the kit's xhigh_po resistor, whose resistance is an
@@ -328,5 +328,37 @@ listed here with the revision that answered them.
      - The replica pairs' drains are the tail gates (0.65 to 0.73 V), so at a high vcm a replica pair nears triode
        and the tails copy high (+3.4 % at ff, 125 C, 1.98 V, resistors low, with the second revision's vcm).
      - low
-     - Predicted by the tool from the tables at the solved node voltages; vcm = 0.7 vdd reaches only 1.39 V.
+     - Predicted by the tool from the tables at the solved node voltages at the corners it has tables for; vcm =
+       2/3 vdd reaches only 1.32 V (+1.5 % at ff, 125 C, 1.98 V in the third review). The tables hold no ff, 125 C
+       corner, so that crossing is not predicted.
      - ``tests/test_bias.py`` at fast_cold (1.98 V).
+   * - B11
+     - With vcm = 0.7 vdd, the input stage's loads at 1.62 V and 125 C keep 0.486 V, and at the swing peak (the plan's
+       rule, 50 mV nearer triode) their gds rises from about 9.5 to 15 uS, so Q at ``qcode`` 15 near 25 MHz falls to
+       21 to 23 at every process at 125 C, slow_hot included.
+     - high
+     - vcm = 2/3 vdd, from four units over eight. In the third review's synthetic resonator this gave Q at
+       ``qcode`` 15 of 41.5 at slow_hot and 41.6 at ff, 125 C, 1.62 V at the swing peak, with the tails at ss,
+       -40 C, 1.62 V keeping 0.23 V against 0.11 to 0.13 V of saturation voltage after the swing. The same review
+       notes that the swing-peak rule is pessimistic (a describing-function run of one input load gave 2.5 % more
+       conductance than at rest, not 59 %).
+     - ``tests/test_bias.py`` (vcm at four corners, and 2/3 vdd by hand). Q at 25 MHz is measured by the ``trim``
+       bench (not written yet).
+   * - B12
+     - At fast_cold, ``gcode`` 5 with the whole bank accumulated, Q at ``qcode`` 0 reaches 30.3 at 29.96 MHz (31.6
+       with vcm = 2/3 vdd), against the plan's rule that Q at ``qcode`` 0 stays below 30 at every code. The codes that
+       the trim picks at 25 MHz give 19 to 24.
+     - low
+     - Left to the fixed node-A loss that the plan provides (H2), which the sizing sets.
+     - Not written yet (the sizing and the ``tune`` and ``trim`` benches).
+   * - B13
+     - The divider's mismatch moves vcm by 3.84 mV (one sigma) at tt, 1.62 V, in 200 samples with the kit's mismatch
+       on: at three sigma about a fifth of the load margin at 1.62 V, 125 C.
+     - low
+     - Kept; larger units would shrink it if the margin is needed.
+     - The ``mc_yield`` row's Monte Carlo at 1.62 V (not written yet).
+   * - B14
+     - vcm is a node of 64 to 87 kOhm with no bypass, and follows vdd at 25 MHz.
+     - low
+     - None needed while vcm drives gates only, which the README states for the ``vcm`` pin.
+     - Read in the ``bias`` schematic.

@@ -71,13 +71,13 @@ def test_a_missing_resistor_table_fails(root, tmp_path):
 
 
 def test_divider_by_hand(root):
-    # Three units over seven of one resistor give 0.7 vdd, whatever the unit
+    # Four units over eight of one resistor give 2/3 vdd, whatever the unit
     table_set = tables.Tables("tt", root / tables.TABLE_DIR)
     point = bias.solve(table_set, cells_of(root)["bias"], 1.62, IBIAS)
     unit = table_set.resistor("res_xhigh_po_0p69", 11.4)
-    assert point["divider_ohms"]["top"] == pytest.approx(3 * unit, rel=1e-12)
-    assert point["nodes"]["vcm"] == pytest.approx(0.7 * 1.62, rel=1e-12)
-    assert point["legs"]["vcm"] == pytest.approx(1.62 / (10 * unit), rel=1e-12)
+    assert point["divider_ohms"]["top"] == pytest.approx(4 * unit, rel=1e-12)
+    assert point["nodes"]["vcm"] == pytest.approx(2 / 3 * 1.62, rel=1e-12)
+    assert point["legs"]["vcm"] == pytest.approx(1.62 / (12 * unit), rel=1e-12)
 
 
 def test_tied_off_dummies_stay_out_of_the_divider(root):
@@ -85,5 +85,5 @@ def test_tied_off_dummies_stay_out_of_the_divider(root):
     dummy = dict(cell["resistors"][0], a="vss", b="vss", body="vss")
     found = bias.roles(dict(cell, resistors=cell["resistors"] + [dict(dummy, name="XR1"), dict(dummy, name="XR2")]))
     print(f"divider with two tied-off dummies: {len(found['divider_top'])} top, {len(found['divider_bottom'])} bottom")
-    assert [r["name"] for r in found["divider_top"]] == ["XRvcm_top0", "XRvcm_top1", "XRvcm_top2"]
-    assert len(found["divider_bottom"]) == 7
+    assert [r["name"] for r in found["divider_top"]] == ["XRvcm_top0", "XRvcm_top1", "XRvcm_top2", "XRvcm_top3"]
+    assert len(found["divider_bottom"]) == 8

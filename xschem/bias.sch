@@ -233,62 +233,78 @@ model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1400 370 0 1 {name=l106 lab=t2}
-C {lab_pin.sym} 1400 430 0 1 {name=l107 lab=vcm}
+C {lab_pin.sym} 1400 430 0 1 {name=l107 lab=t3}
 C {lab_pin.sym} 1380 400 0 0 {name=l108 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1500 400 0 0 {name=Rvcm_bottom0
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1500 400 0 0 {name=Rvcm_top3
 L=11.4
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1500 370 0 1 {name=l109 lab=vcm}
-C {lab_pin.sym} 1500 430 0 1 {name=l110 lab=b1}
+C {lab_pin.sym} 1500 370 0 1 {name=l109 lab=t3}
+C {lab_pin.sym} 1500 430 0 1 {name=l110 lab=vcm}
 C {lab_pin.sym} 1480 400 0 0 {name=l111 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1600 400 0 0 {name=Rvcm_bottom1
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1600 400 0 0 {name=Rvcm_bottom0
 L=11.4
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1600 370 0 1 {name=l112 lab=b1}
-C {lab_pin.sym} 1600 430 0 1 {name=l113 lab=b2}
+C {lab_pin.sym} 1600 370 0 1 {name=l112 lab=vcm}
+C {lab_pin.sym} 1600 430 0 1 {name=l113 lab=b1}
 C {lab_pin.sym} 1580 400 0 0 {name=l114 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1700 400 0 0 {name=Rvcm_bottom2
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1700 400 0 0 {name=Rvcm_bottom1
 L=11.4
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1700 370 0 1 {name=l115 lab=b2}
-C {lab_pin.sym} 1700 430 0 1 {name=l116 lab=b3}
+C {lab_pin.sym} 1700 370 0 1 {name=l115 lab=b1}
+C {lab_pin.sym} 1700 430 0 1 {name=l116 lab=b2}
 C {lab_pin.sym} 1680 400 0 0 {name=l117 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1800 400 0 0 {name=Rvcm_bottom3
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1800 400 0 0 {name=Rvcm_bottom2
 L=11.4
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1800 370 0 1 {name=l118 lab=b3}
-C {lab_pin.sym} 1800 430 0 1 {name=l119 lab=b4}
+C {lab_pin.sym} 1800 370 0 1 {name=l118 lab=b2}
+C {lab_pin.sym} 1800 430 0 1 {name=l119 lab=b3}
 C {lab_pin.sym} 1780 400 0 0 {name=l120 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1900 400 0 0 {name=Rvcm_bottom4
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1900 400 0 0 {name=Rvcm_bottom3
 L=11.4
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1900 370 0 1 {name=l121 lab=b4}
-C {lab_pin.sym} 1900 430 0 1 {name=l122 lab=b5}
+C {lab_pin.sym} 1900 370 0 1 {name=l121 lab=b3}
+C {lab_pin.sym} 1900 430 0 1 {name=l122 lab=b4}
 C {lab_pin.sym} 1880 400 0 0 {name=l123 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 2000 400 0 0 {name=Rvcm_bottom5
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 2000 400 0 0 {name=Rvcm_bottom4
 L=11.4
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 2000 370 0 1 {name=l124 lab=b5}
-C {lab_pin.sym} 2000 430 0 1 {name=l125 lab=b6}
+C {lab_pin.sym} 2000 370 0 1 {name=l124 lab=b4}
+C {lab_pin.sym} 2000 430 0 1 {name=l125 lab=b5}
 C {lab_pin.sym} 1980 400 0 0 {name=l126 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 2100 400 0 0 {name=Rvcm_bottom6
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 2100 400 0 0 {name=Rvcm_bottom5
 L=11.4
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 2100 370 0 1 {name=l127 lab=b6}
-C {lab_pin.sym} 2100 430 0 1 {name=l128 lab=vss}
+C {lab_pin.sym} 2100 370 0 1 {name=l127 lab=b5}
+C {lab_pin.sym} 2100 430 0 1 {name=l128 lab=b6}
 C {lab_pin.sym} 2080 400 0 0 {name=l129 lab=vss}
-T {vcm is 0.7 vdd from a divider of like units, so the resistor's corner and temperature coefficient cancel} 1200 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 2200 400 0 0 {name=Rvcm_bottom6
+L=11.4
+model=res_xhigh_po_0p69
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2200 370 0 1 {name=l130 lab=b6}
+C {lab_pin.sym} 2200 430 0 1 {name=l131 lab=b7}
+C {lab_pin.sym} 2180 400 0 0 {name=l132 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 2300 400 0 0 {name=Rvcm_bottom7
+L=11.4
+model=res_xhigh_po_0p69
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2300 370 0 1 {name=l133 lab=b7}
+C {lab_pin.sym} 2300 430 0 1 {name=l134 lab=vss}
+C {lab_pin.sym} 2280 400 0 0 {name=l135 lab=vss}
+T {vcm is 2/3 vdd from a divider of like units, so the resistor's corner and temperature coefficient cancel} 1200 480 0 0 0.2 0.2 {}

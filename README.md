@@ -60,13 +60,13 @@ The `bias` cell sinks the 10 uA reference at `ibias` and makes every bias of the
 fingers (nfet W 2 um, L 4 um) and its copies turn the reference into a PMOS mirror of 1.67 uA a finger, which feeds
 a replica of each stage: four slice tails under the pair devices of four slices with their gates at `vcm`, and one
 input-stage tail finger under two input-pair fingers. Each replica's tail node therefore sits where the real tail
-node sits, and the real tail copies the replica at its own drain voltage. A divider of ten like poly resistors,
-three over seven, makes `vcm`.
+node sits, and the real tail copies the replica at its own drain voltage. A divider of twelve like poly resistors,
+four over eight, makes `vcm`.
 
 | pin | function |
 |---|---|
 | `ibias` | 10 uA reference, sunk |
-| `vcm` | common-mode reference, 0.7 `vdd` (1.13 V at 1.62 V, 1.26 V at 1.8 V, 1.39 V at 1.98 V) |
+| `vcm` | common-mode reference, 2/3 `vdd` (1.08 V at 1.62 V, 1.2 V at 1.8 V, 1.32 V at 1.98 V) |
 | `vtail_gyrator` | slice tail gate of both gyrators (3.33 uA a slice) |
 | `vtail_input` | tail gate of `gm_input` (133 uA) |
 | `qbias` | gate of the negative-conductance DAC units (0.104 uA a unit) |
@@ -74,11 +74,12 @@ three over seven, makes `vcm`.
 
 `vcm` is a fixed fraction of `vdd`, so that the ratio of like resistors cancels their process corner and their
 temperature coefficient. The split between the stack's bottom and top then depends only on the supply: every PMOS
-load keeps 0.3 `vdd` (0.49 V at 1.62 V, against the input loads' 0.38 V of saturation voltage at 125 C) and the
-tails keep 0.7 `vdd` less the pair's VGS (about 0.3 V at ss, -40 C, 1.62 V). Note that ngspice drops the declared
+load keeps `vdd` / 3 (0.54 V at 1.62 V, against the input loads' 0.37 V of saturation voltage at 125 C and half of a
+100 mV peak differential swing) and the tails keep 2/3 `vdd` less the pair's VGS (about 0.26 V at ss, -40 C,
+1.62 V, against 0.11 to 0.13 V of saturation voltage). Note that ngspice drops the declared
 temperature coefficient of the kit's poly resistors, whose resistance is an expression, so a bias that hung on a
 current times one resistor would look flat over temperature in simulation and not in silicon. The `vcm` pin is a
-reference for gates only and must take no DC load; its output impedance is 2.1 times one unit, about 76 kOhm.
+reference for gates only and must take no DC load; its output impedance is 2.7 times one unit, about 96 kOhm.
 
 ## Set-up
 
