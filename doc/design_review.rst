@@ -247,8 +247,9 @@ Slices and bias cell
 The sliced gyrator, its gate switches, the first-cut node capacitors and the bias cell were proposed in writing and
 given, with the plan and the locked limits, to a reviewer who had no part in them. It worked cases by hand and in
 small one-thread ngspice runs on devices, pairs and a synthetic resonator of the schematic cells with ideal
-common-mode loops. Two revisions followed, each read again by a reviewer who had no part in it. The cases found are
-listed here with the revision that answered them.
+common-mode loops. Two revisions followed, each read again by a reviewer who had no part in it, and the third
+reviewer's own alternative for vcm, which it had run, was taken. The cases found are listed here with the revision
+that answered them.
 
 .. list-table::
    :header-rows: 1
@@ -362,3 +363,12 @@ listed here with the revision that answered them.
      - low
      - None needed while vcm drives gates only, which the README states for the ``vcm`` pin.
      - Read in the ``bias`` schematic.
+   * - B15
+     - Before the slices, the gyrator check missed by 2.5 to 3.9 % on the extracted cells at slow_hot and fast_cold
+       (0.5 % at tt). The kit shifts an instance's threshold at those corners by an amount set by its total width,
+       and the bench's tail reference was one instance of four fingers (W 16 um) while the extracted tail was four
+       fingers of 4 um, so the tail current differed from the tables' by 1 to 1.5 % (0.9 mV of delvto).
+     - medium
+     - Mended at the cause: the tables give every instance form its own shift, and the gyrator bench now takes its
+       tail gate from the bias cell's single-finger replica, as the top will.
+     - ``sawband check gyrator``: within 1 % on the extracted cells at every corner and code (run of this revision).
