@@ -214,9 +214,9 @@ were compared with fresh ngspice operating points.
        bank's least capacitance, against 32.4 MHz for 8 % margin.
      - high
      - Tuning by slices, with the span and the node capacitors sized at slow_hot and fast_cold.
-     - ``tests/test_slice_range.py`` puts fc at 36.9 MHz at slow_hot, ``gcode`` 15, with the bank at its least,
-       and at 17.9 MHz at fast_cold, ``gcode`` 0, with the bank at its largest, on the schematic cells (run of this
-       revision). ``tune`` at slow_hot is not written yet.
+     - ``tests/test_slice_range.py`` puts fc at 34.9 MHz at slow_hot, ``gcode`` 15, with the bank at its least,
+       and at 16.8 MHz at fast_cold, ``gcode`` 0, with the bank at its largest, on the extracted cells (pytest run at
+       revision 14dffd1). ``tune`` at slow_hot is not written yet.
    * - H2
      - Q at ``qcode`` 0 ran from 9.2 (ss) to 48.5 (ff), so at ff no code gave Q of at most 45, and the pair went
        unstable from ``qcode`` 12 at tt and 9 at ff.
@@ -232,7 +232,8 @@ were compared with fresh ngspice operating points.
        tail), so the replica's tail sits at the drain voltage of the real one. The tool computes each tail at the
        solved node voltages.
      - ``tests/test_bias.py``: the slice tail is 3.32 uA at tt against 3.333 uA, and the tool is within 0.05 % of
-       ngspice at all four corners on the schematic.
+       ngspice at all four corners on the schematic and 0.5 % on the extracted cell (``doc/cell_bench.rst`` and the
+       pytest run at revision 14dffd1).
    * - H4
      - Table lookups off the grid missed in triode near VDS 0 (ID 24 % low), across the 0.2 V VSB steps below 0.1 uA
        (1.5 to 1.9 % high) and in the first VGS cell (-3.5 %).
@@ -324,7 +325,8 @@ that answered them.
      - medium
      - Each slice has a park device that pulls its tail node to vdd when its group is off, so an off pair is cut
        off at VGS 0 with a set bias. The tool takes the parked pair with its node side as the source.
-     - ``sawband check gyrator`` at ``gcode`` 0, 8 and 15 (within 2.5 % on the schematic and 1 % extracted).
+     - ``sawband check gyrator`` at ``gcode`` 0, 8 and 15: worst 2.5 % on the schematic and 0.87 % extracted (run at
+       revision 14dffd1).
    * - B10
      - The replica pairs' drains are the tail gates (0.65 to 0.73 V), so at a high vcm a replica pair nears triode
        and the tails copy high (+3.4 % at ff, 125 C, 1.98 V, resistors low, with the second revision's vcm).
@@ -371,4 +373,5 @@ that answered them.
      - medium
      - Mended at the cause: the tables give every instance form its own shift, and the gyrator bench now takes its
        tail gate from the bias cell's single-finger replica, as the top will.
-     - ``sawband check gyrator``: within 1 % on the extracted cells at every corner and code (run of this revision).
+     - ``sawband check gyrator``: within 0.87 % on the extracted cells at every corner and code (run at revision
+       14dffd1).
