@@ -570,19 +570,11 @@ if {[catch {
     }
 
     # Label the ports
-    set edge [expr {2 * $pad}]
-    set index 0
+    set ports {}
     foreach {name class} {ibias input vcm output vtail_gyrator output vtail_input output qbias output} {
-        set y $port_y($name)
-        if {$port_side($name) eq "left"} {
-            set r [list $xmin [expr {$y - $pad}] [expr {$xmin + $edge}] [expr {$y + $pad}]]
-        } else {
-            set r [list [expr {$xmax - $edge}] [expr {$y - $pad}] $xmax [expr {$y + $pad}]]
-        }
-        layout::pin $name [incr index] metal2 $r $class
+        lappend ports $name $port_y($name) $port_side($name) $class
     }
-    layout::pin vdd [incr index] metal1 [list $xmin $vdd_y1 $xmax $vdd_y2] inout power
-    layout::pin vss [incr index] metal1 [list $xmin 0 $xmax $rail] inout ground
+    layout::edge_pins $ports $xmin $xmax $rail $vdd_y1 $vdd_y2
 
     layout::write_gds $top [file join $root build gds $top.gds]
 } message]} {

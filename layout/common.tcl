@@ -1085,20 +1085,28 @@ proc layout::transconductor {top} {
     }
 
     # Label the ports
+    layout::edge_pins [list inp $track(inp) left input inn $track(inn) left input \
+        outp $track(outp) right output outn $track(outn) right output \
+        vtail $vtail_y left input vload $vload_y left input] $xmin $xmax $rail $vdd_y1 $vdd_y2
+}
+
+# Label signal ports on metal2 stubs at the cell's left or right edge, in order, then the vdd and vss rails.
+# Ports is a list of name, y, side and class.
+proc layout::edge_pins {ports xmin xmax rail vdd_y1 vdd_y2} {
+    variable via1_pad
+    set pad $via1_pad
     set edge [expr {2 * $pad}]
     set index 0
-    foreach {name y side class} [list inp $track(inp) left input inn $track(inn) left input \
-            outp $track(outp) right output outn $track(outn) right output \
-            vtail $vtail_y left input vload $vload_y left input] {
+    foreach {name y side class} $ports {
         if {$side eq "left"} {
             set r [list $xmin [expr {$y - $pad}] [expr {$xmin + $edge}] [expr {$y + $pad}]]
         } else {
             set r [list [expr {$xmax - $edge}] [expr {$y - $pad}] $xmax [expr {$y + $pad}]]
         }
-        layout::pin $name [incr index] metal2 $r $class
+        pin $name [incr index] metal2 $r $class
     }
-    layout::pin vdd [incr index] metal1 [list $xmin $vdd_y1 $xmax $vdd_y2] inout power
-    layout::pin vss [incr index] metal1 [list $xmin 0 $xmax $rail] inout ground
+    pin vdd [incr index] metal1 [list $xmin $vdd_y1 $xmax $vdd_y2] inout power
+    pin vss [incr index] metal1 [list $xmin 0 $xmax $rail] inout ground
 }
 
 # Set the x of each slot so that the diffusions run left to right from x,

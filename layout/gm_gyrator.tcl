@@ -479,24 +479,13 @@ if {[catch {
     }
 
     # Label the ports
-    set edge [expr {2 * $pad}]
-    set index 0
     set ports [list inp $track(inp) left input inn $track(inn) left input \
         outp $track(outp) right output outn $track(outn) right output \
         vtail $gate_track(vtail) left input vload $gate_track(vload) left input]
     for {set k [expr {$bits - 1}]} {$k >= 0} {incr k -1} {
         lappend ports "gcode\[$k\]" $gate_track(gcode$k) left input
     }
-    foreach {name y side class} $ports {
-        if {$side eq "left"} {
-            set r [list $xmin [expr {$y - $pad}] [expr {$xmin + $edge}] [expr {$y + $pad}]]
-        } else {
-            set r [list [expr {$xmax - $edge}] [expr {$y - $pad}] $xmax [expr {$y + $pad}]]
-        }
-        layout::pin $name [incr index] metal2 $r $class
-    }
-    layout::pin vdd [incr index] metal1 [list $xmin $vdd_y1 $xmax $vdd_y2] inout power
-    layout::pin vss [incr index] metal1 [list $xmin 0 $xmax $rail] inout ground
+    layout::edge_pins $ports $xmin $xmax $rail $vdd_y1 $vdd_y2
 
     layout::write_gds $top [file join $root build gds $top.gds]
 } message]} {
