@@ -76,17 +76,8 @@ if {[catch {
     layout::resistor ${top}_divider $size(divider_top.device) $size(divider_top.w) $size(divider_top.l)
 
     # Set spacings in internal units
-    set pitch $layout::track_pitch
-    set pad $layout::via1_pad
-    set ring $layout::ring_width
+    layout::spacings
     set overlap $layout::overlap
-    set rail [layout::um 0.8]
-    set clear [layout::um 0.35]
-    set tap_gap [layout::um 0.4]
-    set well_gap [layout::um 0.6]
-    set well_over [layout::um 0.2]
-    set pad_gap [layout::um 0.3]
-    set implant [layout::um 0.13]
     set riser_pitch [layout::um 0.7]
 
     # Keep the poly resistor 0.8 um from every diffusion and gate, past the 0.525 um that Magic's rules ask

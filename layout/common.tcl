@@ -864,6 +864,24 @@ proc layout::mim_array {top unit count} {
         vss [list 0 0 $width $rail]]
 }
 
+# Set the spacings that every cell uses, in internal units, in the caller
+proc layout::spacings {} {
+    uplevel 1 {
+        set pitch $layout::track_pitch
+        set pad $layout::via1_pad
+        set ring $layout::ring_width
+        set rail [layout::um 0.8]
+        set clear [layout::um 0.35]
+        set tap_gap [layout::um 0.4]
+        set well_gap [layout::um 0.6]
+        set well_over [layout::um 0.2]
+        set pad_gap [layout::um 0.3]
+
+        # The tap implant reaches 0.125 um past a ring, so the cell edge lies 0.13 um out
+        set implant [layout::um 0.13]
+    }
+}
+
 # Lay out a differential transconductor: the NMOS pair over its tail inside a
 # p+ ring on vss, and the PMOS loads in an n-well ring on vdd above. A cell that
 # sizes a neutral role also gets always-off devices with source and drain on the
@@ -906,18 +924,7 @@ proc layout::transconductor {top} {
     }
 
     # Set spacings in internal units
-    set pitch $layout::track_pitch
-    set pad $layout::via1_pad
-    set ring $layout::ring_width
-    set rail [layout::um 0.8]
-    set clear [layout::um 0.35]
-    set tap_gap [layout::um 0.4]
-    set well_gap [layout::um 0.6]
-    set well_over [layout::um 0.2]
-    set pad_gap [layout::um 0.3]
-
-    # The tap implant reaches 0.125 um past a ring, so the cell edge lies 0.13 um out
-    set implant [layout::um 0.13]
+    layout::spacings
 
     # Place the tail row above the ground rail, gates down
     set tail_unit ${top}_tail

@@ -61,15 +61,8 @@ if {[catch {
     }
 
     # Set spacings in internal units
-    set pitch $layout::track_pitch
-    set pad $layout::via1_pad
-    set ring $layout::ring_width
+    layout::spacings
     set space $layout::diff_space
-    set rail [layout::um 0.8]
-    set clear [layout::um 0.35]
-    set tap_gap [layout::um 0.4]
-    set well_gap [layout::um 0.6]
-    set well_over [layout::um 0.2]
     set pring_y1 [expr {($rail - $ring) / 2}]
 
     # Measure a unit cell's diffusion

@@ -36,16 +36,8 @@ if {[catch {
     layout::note "pair ${pair_count}x$pair_nf fingers, DAC columns: $columns"
 
     # Set spacings in internal units
-    set pitch $layout::track_pitch
-    set pad $layout::via1_pad
-    set ring $layout::ring_width
-    set rail [layout::um 0.8]
-    set clear [layout::um 0.35]
-    set tap_gap [layout::um 0.4]
+    layout::spacings
     set link_gap [layout::um 0.3]
-
-    # The tap implant reaches 0.125 um past the ring, so the cell edge lies 0.13 um out
-    set implant [layout::um 0.13]
     set pring_y1 [expr {($rail - $ring) / 2}]
 
     # Place the sources on their side so that the long gates run up the columns.
