@@ -51,7 +51,7 @@ def roles(cell):
     nfets = [device for device in devices if device["model"] == "nfet_01v8"]
     pfets = [device for device in devices if device["model"] == "pfet_01v8"]
     found = {"reference": _single([d for d in nfets if d["d"] == d["g"] == "ibias"], "reference diode on ibias")}
-    sinks = [d for d in nfets if d["g"] == "ibias" and d["d"] not in ("ibias", "vcm")]
+    sinks = [d for d in nfets if d["g"] == "ibias" and d["d"] != "ibias"]
     gates = {d["d"] for d in sinks}
     if len(gates) != 1:
         raise PairError(f"the reference copies drain into {sorted(gates) or 'no net'}, not one PMOS diode")
