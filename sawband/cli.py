@@ -6,7 +6,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import cellbench, check, corners, design, netlist, pair, schematic, spice, tables, varactor
+from . import cellbench, check, corners, design, netlist, pair, resonance, schematic, spice, tables, varactor
 
 SCHEMATIC_CELLS = ("gm_slice", "gm_switch", "negative_conductance", "gm_input", "cap_node_b", "cap_node_a",
                    "bias", "varactor_unit", "varactor_driver", "cmfb")
@@ -123,6 +123,11 @@ def _check(args):
     return 0 if passed else 1
 
 
+def _measure(args):
+    print(resonance.report(resonance.measure(args.bench, args.dir, args.kick)))
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="sawband", description=__doc__)
     parser.add_argument("--design", default=str(design.DESIGN_FILE), help="design file")
@@ -162,12 +167,18 @@ def main(argv=None):
     relation.add_argument("--tables", default=str(tables.TABLE_DIR), help="table folder")
     relation.set_defaults(run=_check)
 
+    figures = commands.add_parser("measure", help="print the figures of the tune or trim bench's result files")
+    figures.add_argument("bench", choices=["tune", "trim"], help="bench whose files to read")
+    figures.add_argument("--dir", help="folder of the result files (default: $SIGNOFF_DIR, else the current folder)")
+    figures.add_argument("--kick", type=float, help="time of the trim bench's kick, in seconds")
+    figures.set_defaults(run=_measure)
+
     args = parser.parse_args(argv)
     try:
         return args.run(args)
     except (design.DesignError, cellbench.BenchError, spice.SpiceError, corners.CornerError,
             tables.TableError, netlist.NetlistError, pair.PairError, check.CheckError,
-            varactor.VaractorError) as error:
+            varactor.VaractorError, resonance.ResonanceError) as error:
         print(f"sawband: {error}", file=sys.stderr)
         return 2
 

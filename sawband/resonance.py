@@ -21,6 +21,7 @@ BLOCK = 0.1e-6
 FLOOR = 1e-4
 MIN_BLOCKS = 3
 MIN_POINTS = 5
+RESOLUTION = 1e-9
 FILES = {"tune": ("tune.data",), "trim": ("trim_ac.data", "trim_tran.data")}
 
 # A run that ends exactly 3.5 us after the kick can read a hair short in floating point
@@ -252,7 +253,12 @@ def deviation(time, x, t_kick):
     if np.count_nonzero(before) < 2:
         raise ResonanceError("fewer than 2 time points in the 20 ns before the kick; set a smaller maximum step")
     level = trapezoid(x[before], time[before]) / (time[before][-1] - time[before][0])
-    return np.abs(x - level)
+    dev = np.abs(x - level)
+
+    # Refuse a response lost in the rounding of the trace
+    if np.max(dev[time >= t_kick]) <= RESOLUTION * np.max(np.abs(x)):
+        raise ResonanceError(f"no response to the kick at {t_kick * 1e6:.6g} us")
+    return dev
 
 
 def ring_ratio(time, dev, t_kick):
@@ -275,8 +281,13 @@ def decay_rate(time, dev, t_kick, block=BLOCK):
     after = time >= t_kick
     elapsed, values = time[after] - t_kick, dev[after]
 
-    # Split the run after the kick into blocks
+    # Split the run after the kick into whole blocks
+    # A short last block would pit a point off the envelope against the peaks, so it is left out.
+    whole = int(math.floor(elapsed[-1] / block * (1 + SLACK)))
+    if whole < 1:
+        raise ResonanceError(f"the run after the kick is shorter than one {block * 1e6:g} us block")
     index = np.floor(elapsed / block).astype(int)
+    elapsed, values, index = elapsed[index < whole], values[index < whole], index[index < whole]
     starts = np.flatnonzero(np.diff(index, prepend=-1))
     if index[0] != 0 or np.any(np.diff(index[starts]) != 1):
         raise ResonanceError(f"a {block * 1e6:g} us block after the kick holds no time point; set a smaller "

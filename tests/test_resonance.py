@@ -1,0 +1,268 @@
+# Resonator centre, Q and ring-down against RLC decks and hand calculations
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from sawband import resonance, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+TWO_PI = 2 * math.pi
+KICK = 100e-9
+
+# Element values of the decks in tests/cases
+GM = 1e-3
+L_TANK, C_TANK = 4.052847e-6, 10e-12
+R_TANK = {"q30": 19.09859e3, "q45": 28.64789e3, "q29p9": 19.03493e3, "q30p1": 19.16226e3}
+L_TRIM = {"fc_high_0p49": 4.013419e-6, "fc_low_0p51": 4.094505e-6}
+R_CM, C_CM = 10e3, 50e-12
+L_CODE = {0: L_TANK, 1: 2.5e-6}
+C_CODE = {0: 9e-12, 1: 10e-12, 2: 16e-12}
+
+
+def fc_hand(inductance, capacitance):
+    return 1 / (TWO_PI * math.sqrt(inductance * capacitance))
+
+
+def q_hand(resistance, inductance, capacitance):
+    return resistance * math.sqrt(capacitance / inductance)
+
+
+def lorentz(fc, q=45.0, points=201):
+    """Sweep and H of a parallel tank of centre fc and quality q, over fc +- 10 %."""
+    freq = np.linspace(0.9 * fc, 1.1 * fc, points)
+    return freq, 1 / (1 + 1j * q * (freq / fc - fc / freq))
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    """Run folder of every resonance deck in tests/cases, one ngspice run each."""
+    folders = {}
+    for deck in sorted(CASES.glob("resonance_*.spice")):
+        folder = tmp_path_factory.mktemp(deck.stem) / "run"
+        print(f"running {deck.name} in {folder}")
+        spice.run(deck.read_text(), folder)
+        folders[deck.stem.removeprefix("resonance_")] = folder
+    return folders
+
+
+def ac(runs, name):
+    return resonance.read_trim_ac(runs[f"ac_{name}"] / "trim_ac.data")
+
+
+def tran(runs, name):
+    return resonance.read_trim_tran(runs[f"tran_{name}"] / "trim_tran.data")
+
+
+def sawband(*arguments, env=None):
+    """Run the command as the sign-off does and give (exit code, stdout, stderr)."""
+    done = subprocess.run([sys.executable, "-m", "sawband", *arguments], cwd=ROOT, capture_output=True, text=True,
+                          env=env)
+    print(f"sawband {' '.join(arguments)}: exit {done.returncode}\n{done.stdout}{done.stderr}")
+    return done.returncode, done.stdout, done.stderr
+
+
+# Files as ngspice writes them
+@pytest.mark.spice
+def test_complex_vector_heads_two_columns(runs):
+    path = runs["ac_q30"] / "trim_ac.data"
+    assert path.read_text().splitlines()[0].split() == ["frequency", "h", "h"]
+    freq, h = ac(runs, "q30")
+    hand = GM / (1 / R_TANK["q30"] + 1j * TWO_PI * freq * C_TANK + 1 / (1j * TWO_PI * freq * L_TANK))
+    error = np.max(np.abs(h / hand - 1))
+    print(f"H of the Q 30 tank: {len(freq)} points, worst error against the hand transfer {error:.2e}")
+    assert len(freq) == 401 and freq[0] == 20e6 and freq[-1] == pytest.approx(30e6)
+    assert error < 1e-6
+
+
+@pytest.mark.spice
+def test_appended_blocks_split_at_each_header(runs):
+    path = runs["tune"] / "tune.data"
+    headers = [line for line in path.read_text().splitlines() if line.split()[0] == "frequency"]
+    assert len(headers) == 6 and len(set(headers)) == 1
+    blocks = resonance.read_blocks(path)
+    joined = resonance.read_wrdata(path)
+    assert [len(block["frequency"]) for block in blocks] == [401] * 6
+    assert len(joined["h"]) == 6 * 401 and np.iscomplexobj(joined["h"])
+    assert [(gcode, fcode) for gcode, fcode, _, _ in resonance.read_tune(path)] == [
+        (0, 0), (0, 1), (0, 2), (1, 0), (1, 1), (1, 2)]
+
+
+# Centre frequency and Q against the hand calculation
+@pytest.mark.spice
+def test_q30_tank_by_hand(runs):
+    # Hand: L C = 4.052847 uH * 10 pF = 4.052847e-17 s^2, whose root is 6.366197 ns, and 2 pi times that is
+    # 40.000000 ns, so fc = 25.000 MHz. sqrt(C / L) = sqrt(2.467401e-6) = 1.570796 mS, so
+    # Q = 19.09859 kOhm * 1.570796 mS = 30.000 and the -3 dB points lie fc / Q = 0.8333 MHz apart.
+    assert fc_hand(L_TANK, C_TANK) == pytest.approx(25.000e6, rel=1e-5)
+    assert q_hand(R_TANK["q30"], L_TANK, C_TANK) == pytest.approx(30.000, rel=1e-5)
+    freq, h = ac(runs, "q30")
+    fc, q = resonance.centre(freq, h), resonance.quality(freq, h)
+    print(f"Q 30 tank: fc {fc / 1e6:.6f} MHz, Q {q:.4f}; hand 25.000000 MHz, 30.0000")
+    assert fc == pytest.approx(25.000e6, rel=1e-3)
+    assert q == pytest.approx(30.000, rel=0.01)
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("name", ["q30", "q45"])
+def test_tank_centre_and_q(runs, name):
+    fc, q = fc_hand(L_TANK, C_TANK), q_hand(R_TANK[name], L_TANK, C_TANK)
+    freq, h = ac(runs, name)
+    measured_fc, measured_q = resonance.centre(freq, h), resonance.quality(freq, h)
+    print(f"{name}: fc {measured_fc / 1e6:.6f} MHz, Q {measured_q:.4f}; hand {fc / 1e6:.6f} MHz, {q:.4f}")
+    assert measured_fc == pytest.approx(fc, rel=1e-3)
+    assert measured_q == pytest.approx(q, rel=0.01)
+
+
+@pytest.mark.spice
+def test_inverting_twin_reads_the_same_positive_q(runs):
+    freq, h = ac(runs, "q30_inverting")
+    fc, q = resonance.centre(freq, h), resonance.quality(freq, h)
+    print(f"inverting Q 30 tank: fc {fc / 1e6:.6f} MHz, Q {q:.4f}")
+    assert fc == pytest.approx(fc_hand(L_TANK, C_TANK), rel=1e-3)
+    assert q == pytest.approx(q_hand(R_TANK["q30"], L_TANK, C_TANK), rel=0.01)
+
+    # The wrapped phase jumps up by 2 pi across fc, which would read this stable tank as unstable
+    i = int(np.searchsorted(freq, fc))
+    wrapped = np.angle(h)
+    assert wrapped[i] - wrapped[i - 1] > math.pi
+    assert np.unwrap(wrapped)[i] < np.unwrap(wrapped)[i - 1]
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("name", ["q30_unstable", "q30_unstable_inverting"])
+def test_unstable_twin_reads_a_negative_q(runs, name):
+    freq, h = ac(runs, name)
+    fc, q = resonance.centre(freq, h), resonance.quality(freq, h)
+    print(f"{name}: fc {fc / 1e6:.6f} MHz, Q {q:.4f}")
+    assert fc == pytest.approx(fc_hand(L_TANK, C_TANK), rel=1e-3)
+    assert q == pytest.approx(-q_hand(R_TANK["q30"], L_TANK, C_TANK), rel=0.01)
+
+
+@pytest.mark.spice
+def test_band_edge_outside_the_sweep_fails(tmp_path):
+    text = (CASES / "resonance_ac_q45.spice").read_text().replace("ac lin 401 20meg 30meg", "ac lin 201 24.8meg 30meg")
+    spice.run(text, tmp_path / "run")
+    freq, h = resonance.read_trim_ac(tmp_path / "run" / "trim_ac.data")
+    assert resonance.centre(freq, h) == pytest.approx(fc_hand(L_TANK, C_TANK), rel=1e-3)
+    with pytest.raises(resonance.ResonanceError, match="lower -3 dB point lies below the sweep"):
+        resonance.quality(freq, h)
+
+    # Cut the closed form short above the peak
+    freq = np.linspace(24.0e6, 25.2e6, 121)
+    h = 1 / (1 + 1j * 45 * (freq / 25e6 - 25e6 / freq))
+    with pytest.raises(resonance.ResonanceError, match="upper -3 dB point lies above the sweep"):
+        resonance.quality(freq, h)
+
+
+def test_no_crossing_fails():
+    freq, h = lorentz(25e6)
+    with pytest.raises(resonance.ResonanceError, match="does not cross zero"):
+        resonance.centre(freq, 1j * np.abs(h))
+
+
+def test_synthetic_tank_by_its_closed_form():
+    for fc, q in ((20.3e6, 30.0), (29.7e6, 45.0)):
+        freq, h = lorentz(fc, q)
+        assert resonance.centre(freq, h) == pytest.approx(fc, rel=1e-6)
+        assert resonance.quality(freq, h) == pytest.approx(q, rel=1e-3)
+        assert resonance.quality(freq, -np.conj(h)) == pytest.approx(-q, rel=1e-3)
+
+
+# Ring-down
+@pytest.mark.spice
+@pytest.mark.parametrize("name, resistance, run_us", [
+    ("q30_2us", R_TANK["q30"], 2.0), ("q30_3p5us", R_TANK["q30"], 3.5),
+    ("q45_2us", R_TANK["q45"], 2.0), ("q45_3p5us", R_TANK["q45"], 3.5)])
+def test_ring_down_against_the_envelope(runs, name, resistance, run_us):
+    # Hand: the tank's envelope falls as exp(-pi fc t / Q) = exp(-t / (2 R C)), and the largest deviation over
+    # the last 1 us is at its start, run - 1 us after the kick
+    rate = math.pi * fc_hand(L_TANK, C_TANK) / q_hand(resistance, L_TANK, C_TANK) * 1e-6
+    assert rate == pytest.approx(1e-6 / (2 * resistance * C_TANK), rel=1e-5)
+    ratio = math.exp(-rate * (run_us - 1))
+    time, vd, vc = tran(runs, name)
+    measured_ratio, measured_rate = resonance.envelope(time, vd, KICK)
+    print(f"{name}: ring ratio {measured_ratio:.5f}, hand {ratio:.5f}; decay {measured_rate:.4f} /us, "
+          f"hand {rate:.4f} /us")
+    assert measured_ratio == pytest.approx(ratio, rel=0.10)
+    assert measured_rate == pytest.approx(rate, rel=0.03)
+
+    # The RC common mode decays without ringing, at 1 / (R C) = 2 /us
+    cm_ratio, cm_rate = resonance.envelope(time, vc, KICK)
+    print(f"{name}: common mode ring ratio {cm_ratio:.5f}, decay {cm_rate:.4f} /us")
+    assert cm_rate == pytest.approx(1e-6 / (R_CM * C_CM), rel=0.03)
+    assert cm_ratio == pytest.approx(math.exp(-2.0 * (run_us - 1)), rel=0.10)
+
+
+@pytest.mark.spice
+def test_q45_reads_below_0p05_only_on_the_long_run(runs):
+    # Hand: exp(-1.7453 * 2.5) = 0.0127 after 3.5 us, and exp(-1.7453) = 0.175 after 2 us
+    long_ratio, _ = resonance.envelope(*tran(runs, "q45_3p5us")[:2], KICK)
+    short_ratio, _ = resonance.envelope(*tran(runs, "q45_2us")[:2], KICK)
+    print(f"Q 45 ring ratio: {long_ratio:.4f} over 3.5 us, {short_ratio:.4f} over 2 us")
+    assert long_ratio < 0.05
+    assert short_ratio == pytest.approx(0.175, rel=0.05)
+
+
+@pytest.mark.spice
+def test_trim_refuses_a_run_of_2us(runs):
+    with pytest.raises(resonance.ResonanceError, match="short of the 3.5 us needed"):
+        resonance.trim_figures(runs["ac_q45"] / "trim_ac.data", runs["tran_q45_2us"] / "trim_tran.data", KICK)
+
+
+@pytest.mark.spice
+def test_differential_and_common_mode_envelopes_stay_apart(runs):
+    both, differential, common = (resonance.read_trim_tran(runs[f"pair_{name}"] / "trim_tran.data")
+                                  for name in ("both", "differential", "common_mode"))
+    time, vd, vc = both
+    ratio, rate = resonance.envelope(time, vd, KICK)
+    cm_ratio, cm_rate = resonance.envelope(time, vc, KICK)
+    alone_ratio, alone_rate = resonance.envelope(differential[0], differential[1], KICK)
+    cm_alone_ratio, cm_alone_rate = resonance.envelope(common[0], common[2], KICK)
+    print(f"pair, differential: ring ratio {ratio:.5f} against {alone_ratio:.5f} alone, decay {rate:.4f} "
+          f"against {alone_rate:.4f} /us")
+    print(f"pair, common mode: ring ratio {cm_ratio:.5f} against {cm_alone_ratio:.5f} alone, decay {cm_rate:.4f} "
+          f"against {cm_alone_rate:.4f} /us")
+    assert ratio == pytest.approx(alone_ratio, rel=0.05) and rate == pytest.approx(alone_rate, rel=0.05)
+    assert cm_ratio == pytest.approx(cm_alone_ratio, rel=0.05) and cm_rate == pytest.approx(cm_alone_rate, rel=0.05)
+
+    # Hand: differential 25 MHz at Q 30 decays at pi 25 MHz / 30 = 2.618 /us, common mode 3 MHz at Q 5 at 1.885 /us
+    assert rate == pytest.approx(math.pi * 25e6 / 30 * 1e-6, rel=0.03)
+    assert cm_rate == pytest.approx(math.pi * 3e6 / 5 * 1e-6, rel=0.03)
+
+    # The common-mode kick is the larger one, and still leaves vd alone
+    assert np.max(resonance.deviation(time, vc, KICK)) > 2 * np.max(resonance.deviation(time, vd, KICK))
+
+
+def test_fast_decay_is_read_from_the_ratio():
+    # A 10 ns decay falls below the numerical floor within the first block
+    time = np.linspace(0, 3.6e-6, 3601)
+    trace = np.where(time >= KICK, np.exp(-(time - KICK) / 10e-9), 0.0)
+    ratio, rate = resonance.envelope(time, trace, KICK)
+    print(f"10 ns decay: ring ratio {ratio:.3g}, decay {rate:.4f} /us")
+    assert ratio < resonance.FLOOR
+    assert rate == pytest.approx(-math.log(resonance.FLOOR) / 2.5, rel=1e-9)
+
+
+def test_slow_decay_and_growth_by_their_closed_form():
+    time = np.linspace(0, 3.6e-6, 3601)
+    for rate in (0.3, -0.8):
+        trace = np.where(time >= KICK, np.exp(-rate * (time - KICK) * 1e6) * np.cos(TWO_PI * 25e6 * time), 0.0)
+        measured_ratio, measured_rate = resonance.envelope(time, trace + 0.9, KICK)
+        assert measured_rate == pytest.approx(rate, rel=0.01)
+        assert (measured_ratio < 1) is (rate > 0)
+
+
+def test_kick_without_a_baseline_or_response_fails():
+    time = np.linspace(0, 3.6e-6, 3601)
+    with pytest.raises(resonance.ResonanceError, match="20 ns before it"):
+        resonance.deviation(time, np.zeros_like(time), 10e-9)
+    with pytest.raises(resonance.ResonanceError, match="no response"):
+        resonance.envelope(time, np.full_like(time, 0.9), KICK)
+    with pytest.raises(resonance.ResonanceError, match="within 1 us"):
+        resonance.ring_ratio(time, np.ones_like(time), 2.7e-6)
