@@ -1,5 +1,6 @@
 # Resonator centre, Q and ring-down against RLC decks and hand calculations
 import math
+import os
 import shutil
 import subprocess
 import sys
@@ -266,3 +267,123 @@ def test_kick_without_a_baseline_or_response_fails():
         resonance.envelope(time, np.full_like(time, 0.9), KICK)
     with pytest.raises(resonance.ResonanceError, match="within 1 us"):
         resonance.ring_ratio(time, np.ones_like(time), 2.7e-6)
+
+
+# Tuning range
+def ladder(low, high, pct):
+    """fc values from low rising by pct a step, up to high (MHz in, Hz out)."""
+    count = int(math.floor(math.log(high / low) / math.log(1 + pct / 100))) + 1
+    return [low * 1e6 * (1 + pct / 100) ** k for k in range(count)]
+
+
+def blocks_of(values):
+    """Tune blocks of closed-form tanks at the given centre frequencies, one fcode each."""
+    return [(0, fcode, *lorentz(fc)) for fcode, fc in enumerate(values)]
+
+
+@pytest.mark.parametrize("step_pct", [0.99, 1.01])
+def test_step_just_either_side_of_1_pct(step_pct):
+    values = ladder(19.95, 25.0, 0.5)
+    values += [fc * (1 + step_pct / 100) for fc in ladder(values[-1] / 1e6, 30.5, 0.5)]
+    tune = resonance.tune_figures(blocks_of(values))
+    print(f"{len(values)} codes with one step of {step_pct} %: step_max_pct {tune.step_max_pct:.5f} between "
+          f"{tune.step_mhz[0]:.4f} and {tune.step_mhz[1]:.4f} MHz")
+    assert tune.step_max_pct == pytest.approx(step_pct, abs=1e-4)
+    assert tune.step_mhz[0] == pytest.approx(values[-len(values) // 2] / 1e6, rel=0.02)
+    assert tune.fc_min_mhz == pytest.approx(19.95, rel=1e-6)
+    assert tune.fc_max_mhz == pytest.approx(values[-1] / 1e6, rel=1e-6)
+
+
+def test_gap_that_straddles_20_mhz_counts():
+    # Hand: 19 to 20.4 MHz is 7.37 %, above every 3 % step and the 6.6 % gap from 29.09 to 31 MHz. The 26.7 %
+    # from 15 to 19 MHz and the 29 % from 31 to 40 MHz lie outside the band.
+    values = [15e6, 19e6] + ladder(20.4, 29.9, 3.0) + [31e6, 40e6]
+    step, low, high = resonance.band_steps(values)
+    print(f"gap below 20 MHz: {step:.4f} % from {low / 1e6:g} to {high / 1e6:g} MHz")
+    assert step == pytest.approx(1.4 / 19 * 100, rel=1e-9)
+    assert (low, high) == (19e6, pytest.approx(20.4e6))
+
+
+def test_gap_that_straddles_30_mhz_counts():
+    # Hand: the ladder ends at 20.1 * 1.02^19 = 29.317 MHz, 7.45 % short of 31.5 MHz
+    values = [19.9e6] + ladder(20.1, 29.5, 2.0) + [31.5e6, 40e6]
+    step, low, high = resonance.band_steps(values)
+    print(f"gap above 30 MHz: {step:.4f} % from {low / 1e6:.4f} to {high / 1e6:g} MHz")
+    assert low == pytest.approx(20.1e6 * 1.02 ** 19)
+    assert step == pytest.approx((31.5 / (20.1 * 1.02 ** 19) - 1) * 100, rel=1e-9)
+    assert high == 31.5e6
+
+
+@pytest.mark.parametrize("edge_value, step", [
+    (19.99e6, (20.5 / 19.99 - 1) * 100), (20.01e6, (20.01 / 15 - 1) * 100)])
+def test_value_just_either_side_of_20_mhz(edge_value, step):
+    values = [15e6, edge_value] + ladder(20.5, 30.5, 1.0)
+    assert resonance.band_steps(values)[0] == pytest.approx(step, rel=1e-9)
+
+
+@pytest.mark.parametrize("edge_value, step", [
+    (29.99e6, (40 / 29.99 - 1) * 100), (30.01e6, (30.01 / (20 * 1.01 ** 39) - 1) * 100)])
+def test_value_just_either_side_of_30_mhz(edge_value, step):
+    # Hand: below 30 MHz the last value leaves the gap to 40 MHz open. Above it that gap lies outside the band,
+    # and the largest step is 1.79 % from the ladder's top (20 * 1.01^39 = 29.482 MHz) to 30.01 MHz. The ladder
+    # starts at 20 MHz exactly, so 19.5 to 20 MHz lies outside the band too.
+    values = [19.5e6] + ladder(20.0, 29.5, 1.0) + [edge_value, 40e6]
+    result = resonance.band_steps(values)[0]
+    print(f"value at {edge_value / 1e6:g} MHz: step_max_pct {result:.4f}")
+    assert result == pytest.approx(step, rel=1e-9)
+
+
+def test_min_max_and_largest_step_in_both_orders():
+    # Hand: the 5 % step sits first in one list and last in the other, and fc runs from 19.5 to 31 MHz
+    first = [19.5e6, 19.5e6 * 1.05] + ladder(19.5 * 1.05 * 1.01, 31.0, 1.0)
+    last = ladder(19.5, 29.6, 1.0)
+    last += [last[-1] * 1.05]
+    for values in (first, last):
+        for ordered in (values, values[::-1]):
+            tune = resonance.tune_figures(blocks_of(ordered))
+            print(f"fc {tune.fc_min_mhz:.4f} to {tune.fc_max_mhz:.4f} MHz, step_max_pct {tune.step_max_pct:.4f}")
+            assert tune.fc_min_mhz == pytest.approx(min(values) / 1e6, rel=1e-6)
+            assert tune.fc_max_mhz == pytest.approx(max(values) / 1e6, rel=1e-6)
+            assert tune.step_max_pct == pytest.approx(5.0, abs=1e-4)
+    assert resonance.tune_figures(blocks_of(first)).step_mhz[0] == pytest.approx(19.5, rel=1e-6)
+    assert resonance.tune_figures(blocks_of(last)).step_mhz[1] == pytest.approx(max(last) / 1e6, rel=1e-6)
+
+
+def test_tuning_that_gives_no_step_fails():
+    with pytest.raises(resonance.ResonanceError, match="fewer than two"):
+        resonance.band_steps([15e6, 18e6])
+    with pytest.raises(resonance.ResonanceError, match="fewer than two"):
+        resonance.band_steps([31e6, 35e6])
+    with pytest.raises(resonance.ResonanceError, match="no tuning sweep"):
+        resonance.tune_figures([])
+    with pytest.raises(resonance.ResonanceError, match="swept twice"):
+        resonance.tune_figures(blocks_of([20e6, 25e6])[:1] * 2)
+    freq, h = lorentz(25e6)
+    with pytest.raises(resonance.ResonanceError, match="gcode 3, fcode 7: Im"):
+        resonance.tune_figures([(3, 7, freq, 1j * np.abs(h))])
+
+
+@pytest.mark.spice
+def test_tune_deck_against_the_hand_centres(runs):
+    tune = resonance.tune_figures(resonance.read_tune(runs["tune"] / "tune.data"))
+    for (gcode, fcode), fc in sorted(tune.fc_by_code.items()):
+        hand = fc_hand(L_CODE[gcode], C_CODE[fcode])
+        print(f"gcode {gcode}, fcode {fcode}: fc {fc / 1e6:.5f} MHz, hand {hand / 1e6:.5f} MHz")
+        assert fc == pytest.approx(hand, rel=1e-3)
+
+    # Hand: fc runs from 19.764 (4.05 uH, 16 pF) to 33.553 MHz (2.5 uH, 9 pF), and the largest step is the gap
+    # from 19.764 to 25.000 MHz (26.49 %); 31.831 to 33.553 MHz lies above the first value past 30 MHz
+    assert tune.fc_min_mhz == pytest.approx(19.764236, rel=1e-3)
+    assert tune.fc_max_mhz == pytest.approx(33.552808, rel=1e-3)
+    assert tune.step_max_pct == pytest.approx((25.000001 / 19.764236 - 1) * 100, abs=0.05)
+    assert tune.step_mhz == (pytest.approx(19.764236, rel=1e-3), pytest.approx(25.000001, rel=1e-3))
+
+
+@pytest.mark.spice
+def test_tune_command_prints_the_figures(runs):
+    env = {**os.environ, "SIGNOFF_DIR": str(runs["tune"])}
+    code, out, _ = sawband("measure", "tune", env=env)
+    figures = resonance.tune_figures(resonance.read_tune(runs["tune"] / "tune.data")).figures()
+    assert code == 0
+    assert out.splitlines() == [f"{name} = {value:.6g}" for name, value in figures.items()]
+    assert [line.split(" = ")[0] for line in out.splitlines()] == ["fc_min_mhz", "fc_max_mhz", "step_max_pct"]
