@@ -104,7 +104,8 @@ def test_q30_tank_by_hand(runs):
     assert q_hand(R_TANK["q30"], L_TANK, C_TANK) == pytest.approx(30.000, rel=1e-5)
     freq, h = ac(runs, "q30")
     fc, q = resonance.centre(freq, h), resonance.quality(freq, h)
-    print(f"Q 30 tank: fc {fc / 1e6:.6f} MHz, Q {q:.4f}; hand 25.000000 MHz, 30.0000")
+    print(f"Q 30 tank: fc {fc / 1e6:.6f} MHz, Q {q:.4f}; hand {fc_hand(L_TANK, C_TANK) / 1e6:.6f} MHz, "
+          f"{q_hand(R_TANK['q30'], L_TANK, C_TANK):.4f}")
     assert fc == pytest.approx(25.000e6, rel=1e-3)
     assert q == pytest.approx(30.000, rel=0.01)
 
@@ -283,13 +284,13 @@ def blocks_of(values):
 
 @pytest.mark.parametrize("step_pct", [0.99, 1.01])
 def test_step_just_either_side_of_1_pct(step_pct):
-    values = ladder(19.95, 25.0, 0.5)
-    values += [fc * (1 + step_pct / 100) for fc in ladder(values[-1] / 1e6, 30.5, 0.5)]
+    lower = ladder(19.95, 25.0, 0.5)
+    values = lower + [fc * (1 + step_pct / 100) for fc in ladder(lower[-1] / 1e6, 30.5, 0.5)]
     tune = resonance.tune_figures(blocks_of(values))
     print(f"{len(values)} codes with one step of {step_pct} %: step_max_pct {tune.step_max_pct:.5f} between "
           f"{tune.step_mhz[0]:.4f} and {tune.step_mhz[1]:.4f} MHz")
     assert tune.step_max_pct == pytest.approx(step_pct, abs=1e-4)
-    assert tune.step_mhz[0] == pytest.approx(values[-len(values) // 2] / 1e6, rel=0.02)
+    assert tune.step_mhz == (pytest.approx(lower[-1] / 1e6), pytest.approx(lower[-1] / 1e6 * (1 + step_pct / 100)))
     assert tune.fc_min_mhz == pytest.approx(19.95, rel=1e-6)
     assert tune.fc_max_mhz == pytest.approx(values[-1] / 1e6, rel=1e-6)
 
@@ -387,3 +388,184 @@ def test_tune_command_prints_the_figures(runs):
     assert code == 0
     assert out.splitlines() == [f"{name} = {value:.6g}" for name, value in figures.items()]
     assert [line.split(" = ")[0] for line in out.splitlines()] == ["fc_min_mhz", "fc_max_mhz", "step_max_pct"]
+
+
+# Trim figures
+def trim(runs, ac_name="q45", tran_name="q45_3p5us"):
+    return resonance.trim_figures(runs[f"ac_{ac_name}"] / "trim_ac.data", runs[f"tran_{tran_name}"] / "trim_tran.data",
+                                  KICK)
+
+
+@pytest.mark.spice
+def test_trim_of_a_good_tank_is_tuned(runs):
+    result = trim(runs)
+    print(f"good tank: {result.figures()}")
+    assert result.tuned and result.figures()["tuned"] == 1
+    assert abs(result.fc_error_pct) < 0.01
+    assert result.q == pytest.approx(45.0, rel=0.01)
+    assert result.ring_ratio < 0.05 and result.cm_ring_ratio < 0.05
+    assert result.decay_per_us == pytest.approx(1.7453, rel=0.03)
+    assert result.cm_decay_per_us == pytest.approx(2.0, rel=0.03)
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("ac_name, hand_error, hand_q", [
+    ("fc_high_0p49", 0.49, None), ("q30p1", 0.0, 30.1)])
+def test_trim_just_inside_the_limits_is_tuned(runs, ac_name, hand_error, hand_q):
+    result = trim(runs, ac_name)
+    print(f"{ac_name}: fc error {result.fc_error_pct:+.4f} %, Q {result.q:.3f}, tuned {int(result.tuned)}")
+    assert result.fc_error_pct == pytest.approx(hand_error, abs=0.002)
+    if hand_q is not None:
+        assert result.q == pytest.approx(hand_q, abs=0.02)
+    assert result.tuned
+
+
+@pytest.mark.spice
+def test_fc_error_of_0p51_pct_is_not_tuned(runs):
+    # Hand: 4.094505 uH and 10 pF give 24.8725 MHz, 0.51 % under 25 MHz; the figure is the magnitude
+    hand = (fc_hand(L_TRIM["fc_low_0p51"], C_TANK) / 25e6 - 1) * 100
+    assert hand == pytest.approx(-0.51, abs=1e-4)
+    result = trim(runs, "fc_low_0p51")
+    print(f"fc 0.51 % low: fc error {result.fc_error_pct:+.4f} %, printed {result.figures()['fc_error_pct']:.4f}")
+    assert result.fc_error_pct == pytest.approx(hand, abs=0.002)
+    assert result.figures()["fc_error_pct"] == pytest.approx(-hand, abs=0.002)
+    assert not result.tuned and result.figures()["tuned"] == 0
+
+
+@pytest.mark.spice
+def test_q_of_29p9_is_not_tuned(runs):
+    result = trim(runs, "q29p9")
+    print(f"Q 29.9: Q {result.q:.3f}, tuned {int(result.tuned)}")
+    assert result.q == pytest.approx(q_hand(R_TANK["q29p9"], L_TANK, C_TANK), abs=0.02)
+    assert not result.tuned
+
+
+@pytest.mark.spice
+def test_unstable_tank_is_not_tuned(runs):
+    result = trim(runs, "q30_unstable")
+    assert result.q == pytest.approx(-30.0, rel=0.01)
+    assert not result.tuned
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("tran_name", ["growing", "cm_growing"])
+def test_growing_envelope_is_not_tuned(runs, tran_name):
+    result = trim(runs, tran_name=tran_name)
+    print(f"{tran_name}: {result.figures()}")
+    rate, ratio = ((result.decay_per_us, result.ring_ratio) if tran_name == "growing"
+                   else (result.cm_decay_per_us, result.cm_ring_ratio))
+    assert rate < 0 and ratio == pytest.approx(1.0)
+    assert not result.tuned
+
+
+@pytest.mark.spice
+def test_trim_command_prints_the_figures(runs, tmp_path):
+    shutil.copy(runs["ac_q45"] / "trim_ac.data", tmp_path)
+    shutil.copy(runs["tran_q45_3p5us"] / "trim_tran.data", tmp_path)
+    code, out, _ = sawband("measure", "trim", "--dir", str(tmp_path), "--kick", "100e-9")
+    figures = trim(runs).figures()
+    assert code == 0
+    assert out.splitlines() == [f"{name} = {value:.6g}" for name, value in figures.items()]
+    assert spice.results(out, list(figures)) == pytest.approx(figures, rel=1e-5)
+    assert [line.split(" = ")[0] for line in out.splitlines()] == [
+        "fc_error_pct", "q", "ring_ratio", "cm_ring_ratio", "decay_per_us", "cm_decay_per_us", "tuned"]
+
+
+# Files that give no figure
+FAULTS = ["missing", "empty", "garbled", "nan", "ragged"]
+MESSAGES = {"missing": "no result file", "empty": "is empty", "garbled": "not a number", "nan": "not finite",
+            "ragged": "columns, not"}
+
+
+def spoil(source, target, fault):
+    """Copy a result file with one fault in it."""
+    if fault == "missing":
+        return
+    lines = source.read_text().splitlines()
+    fields = lines[5].split()
+    if fault == "garbled":
+        fields[1] = "1.2.3e"
+    elif fault == "nan":
+        fields[1] = "nan"
+    elif fault == "ragged":
+        fields = fields[:-1]
+    lines[5] = " " + "  ".join(fields)
+    target.write_text("" if fault == "empty" else "\n".join(lines) + "\n")
+
+
+@pytest.fixture
+def result_files(runs, tmp_path):
+    """A folder with good tune and trim files, as the benches leave them."""
+    shutil.copy(runs["tune"] / "tune.data", tmp_path)
+    shutil.copy(runs["ac_q45"] / "trim_ac.data", tmp_path)
+    shutil.copy(runs["tran_q45_3p5us"] / "trim_tran.data", tmp_path)
+    return tmp_path
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("fault", FAULTS)
+@pytest.mark.parametrize("name", ["tune.data", "trim_ac.data", "trim_tran.data"])
+def test_bad_file_fails_reader_and_command(result_files, name, fault):
+    path = result_files / name
+    good = result_files / "good.data"
+    path.rename(good)
+    spoil(good, path, fault)
+    with pytest.raises(resonance.ResonanceError, match=MESSAGES[fault]):
+        resonance.read_blocks(path)
+    bench = "tune" if name == "tune.data" else "trim"
+    code, out, err = sawband("measure", bench, "--dir", str(result_files),
+                             *(["--kick", "100e-9"] if bench == "trim" else []))
+    assert code != 0 and out == ""
+    assert MESSAGES[fault] in err and str(path) in err
+
+
+@pytest.mark.spice
+def test_command_refuses_figures_it_cannot_give(runs, result_files):
+    # Cut the sweep below the lower -3 dB point
+    path = result_files / "trim_ac.data"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:1] + [line for line in lines[1:] if float(line.split()[0]) > 24.9e6]) + "\n")
+    code, _, err = sawband("measure", "trim", "--dir", str(result_files), "--kick", "100e-9")
+    assert code != 0 and "lower -3 dB point" in err
+
+    # Fold Im(H) onto one sign, so that it never crosses zero
+    lines = (runs["ac_q45"] / "trim_ac.data").read_text().splitlines()
+    rows = [line.split() for line in lines[1:]]
+    path.write_text(lines[0] + "\n" + "\n".join(f"{f} {re} {abs(float(im)) + 1e-9:.8e}" for f, re, im in rows) + "\n")
+    code, _, err = sawband("measure", "trim", "--dir", str(result_files), "--kick", "100e-9")
+    assert code != 0 and "does not cross zero" in err
+
+    # Take the 2 us run
+    shutil.copy(runs["ac_q45"] / "trim_ac.data", result_files)
+    shutil.copy(runs["tran_q45_2us"] / "trim_tran.data", result_files)
+    code, _, err = sawband("measure", "trim", "--dir", str(result_files), "--kick", "100e-9")
+    assert code != 0 and "short of the 3.5 us" in err
+
+    # Leave out the kick time, or give tune one
+    code, _, err = sawband("measure", "trim", "--dir", str(result_files))
+    assert code != 0 and "--kick" in err
+    code, _, err = sawband("measure", "tune", "--dir", str(result_files), "--kick", "100e-9")
+    assert code != 0 and "no kick" in err
+    code, _, err = sawband("measure", "tune", "--dir", str(result_files / "absent"))
+    assert code != 0 and "no result file" in err
+
+
+def test_headers_that_do_not_agree_fail(tmp_path):
+    path = tmp_path / "x.data"
+    cases = {
+        " frequency h h\n 1 2 3\n frequency g g\n 1 2 3\n": "header reads",
+        " frequency h h\n 1 2 3\n frequency h h\n": "no rows",
+        " 1 2 3\n": "before any header",
+        " frequency h h h\n 1 2 3 4\n": "more than two columns",
+        " frequency h g h\n 1 2 3 4\n": "two vectors",
+    }
+    for text, message in cases.items():
+        path.write_text(text)
+        with pytest.raises(resonance.ResonanceError, match=message):
+            resonance.read_blocks(path)
+    path.write_text(" frequency h\n" + "".join(f" {k}e6 1\n" for k in range(1, 8)))
+    with pytest.raises(resonance.ResonanceError, match="real, not the complex"):
+        resonance.read_trim_ac(path)
+    path.write_text(" frequency gcol fcol h h\n 1 0 0.5 1 0\n")
+    with pytest.raises(resonance.ResonanceError, match="whole number"):
+        resonance.read_tune(path)
