@@ -24,7 +24,7 @@ MIN_POINTS = 5
 RESOLUTION = 1e-9
 FILES = {"tune": ("tune.data",), "trim": ("trim_ac.data", "trim_tran.data")}
 
-# A run that ends exactly 3.5 us after the kick can read a hair short in floating point
+# Let a run that ends exactly 3.5 us after the kick pass, though it may read a hair short in floating point
 SLACK = 1e-9
 
 
@@ -193,7 +193,7 @@ def quality(freq, h):
     f_low = brentq(lambda f: spline(f) - level, freq[low], freq[low + 1])
     f_high = brentq(lambda f: spline(f) - level, freq[high - 1], freq[high])
 
-    # Sign from the slope of the unwrapped phase at fc
+    # Take the sign from the slope of the unwrapped phase at fc
     fc = centre(freq, h)
     phase = CubicSpline(freq[window], np.unwrap(np.angle(h))[window])
     slope = float(phase.derivative()(fc))
@@ -282,7 +282,7 @@ def decay_rate(time, dev, t_kick, block=BLOCK):
     elapsed, values = time[after] - t_kick, dev[after]
 
     # Split the run after the kick into whole blocks
-    # A short last block would pit a point off the envelope against the peaks, so it is left out.
+    # A short last block is left out, because its largest point need not lie on the envelope.
     whole = int(math.floor(elapsed[-1] / block * (1 + SLACK)))
     if whole < 1:
         raise ResonanceError(f"the run after the kick is shorter than one {block * 1e6:g} us block")

@@ -166,6 +166,7 @@ specification, cell, view and fault that is not built or not met yet. No release
 | `sawband tables [--corner NAME] [--jobs N]` | sweeps the devices and passives of the design at every locked corner and every crossing of `design/corners.toml` into `build/tables` |
 | `sawband check pair` | predicts G_n and C_n of `negative_conductance` from the tables and compares them with ngspice |
 | `sawband check gyrator [--corner NAME]` | predicts the node-A admittance of the gyrator at `gcode` 0, 8 and 15 from the tables and compares it with ngspice |
+| `sawband measure tune\|trim [--dir DIR] [--kick SECONDS]` | reads the result files of the tune or trim bench and prints their figures |
 
 The commands `size`, `predict` and `codes` are not built yet.
 
@@ -364,3 +365,78 @@ The probe must be placed at the top level of the bench, because `alter` finds it
 two loops gives each probe its own name (`probe(drive, load, name="loop_b")` makes `Vloop_b` and `Iloop_b`) and
 its own control lines and result file. A probe that is not being measured is a plain short. `sawband.loop.measure`
 runs a deck without a control block of its own and returns (freq, T) in one call.
+
+## Resonator figures
+
+The tune and trim benches write their results with `wrdata`, under `set wr_singlescale` and `set wr_vecnames`, and
+`sawband measure` turns them into the figures that the sign-off judges. H is the transfer from the input to the
+differential output at node A, V(outp - outn) / V(input). You run it as
+
+    sawband measure tune [--dir DIR]
+    sawband measure trim --kick SECONDS [--dir DIR]
+
+and it prints one `name = value` line a figure. It reads the files from DIR, or from `$SIGNOFF_DIR` when that is
+set, or else from the current folder. `--kick` is the time (s) at which the trim bench kicks the block.
+
+| file | vectors |
+|---|---|
+| `tune.data` | `frequency`, `gcol`, `fcol` and `h`, one block a code pair, each block with its own header line (`set appendwrite`) |
+| `trim_ac.data` | `frequency` and `h` |
+| `trim_tran.data` | `time`, `vd` (v(outp) - v(outn)) and `vc` ((v(outp) + v(outn)) / 2) |
+
+ngspice 45 writes a complex vector as two columns, real and imaginary, and heads both with the vector's name.
+`gcol` and `fcol` must hold one whole number throughout their block. A code vector that is made from `frequency`
+in an AC plot comes out complex, which is accepted as long as its imaginary part is zero.
+
+### Centre frequency and Q
+
+fc is the frequency where Im(H) crosses zero inside the -3 dB band around the peak of |H|. The crossing is found
+with Brent's method on a cubic spline of the points around it, and it holds for a plain and an inverting transfer,
+stable or unstable. Q is fc over the distance between the -3 dB points of |H|, which are found the same way on
+both sides of the spline's peak. Its sign is taken from the slope of the unwrapped phase of H at fc. A falling
+phase is a stable resonance and gives a positive Q, and a rising phase an unstable one with a negative Q. The
+wrapped phase jumps by 360 degrees at fc of an inverting transfer and would read a stable resonator as unstable.
+
+| figure | meaning |
+|---|---|
+| `fc_min_mhz`, `fc_max_mhz` | least and largest fc over every code pair of the tune bench |
+| `step_max_pct` | largest step (f_hi - f_lo) / f_lo * 100 between adjacent fc values in 20 to 30 MHz |
+| `fc_error_pct` | \|fc - 25 MHz\| / 25 MHz * 100 at the trimmed codes |
+| `q` | signed Q at the trimmed codes |
+
+`step_max_pct` also counts the gap from the last fc at or below 20 MHz to the first one above it, and the gap from
+the last fc below 30 MHz to the first one at or above it, because a target inside either gap can't be reached.
+Where fc doesn't reach a band edge, the steps start or end at the nearest fc, and `fc_min_mhz` or `fc_max_mhz`
+shows the shortfall.
+
+### Ring-down
+
+The trim bench kicks the differential and the common mode at the same instant and writes both outputs. For each,
+the deviation is the distance from its mean over the 20 ns before the kick. The decay rate comes from a straight
+line through the logarithm of the largest deviation in each whole 0.1 us block after the kick, taken at the time
+of that largest point. Blocks below 1e-4 of the peak are left out as numerical noise. When fewer than three blocks
+remain, the rate is taken from the ring ratio instead, held at 1e-4, over the time from the kick to the start of
+the last microsecond. The method does not need the common mode to ring, so it serves a slow or an overdamped
+common-mode resonance as well.
+
+| figure | meaning |
+|---|---|
+| `ring_ratio`, `cm_ring_ratio` | largest deviation over the last 1 us of the run over the largest one after the kick, of `vd` and of `vc` |
+| `decay_per_us`, `cm_decay_per_us` | decay rate of the envelope of `vd` and of `vc` in 1/us, positive for a decaying one |
+| `tuned` | 1 where \|fc error\| is at most 0.5 %, Q is at least 30 and both envelopes decay (rate above 0 and ring ratio below 1), else 0 |
+
+The run must last at least 3.5 us after the kick. At Q 45 the envelope of a stable resonator falls to only 0.175
+of its peak in 2 us, so a shorter run would fail it.
+
+### Errors
+
+The command exits with status 2 and a message on standard error when a file is missing or empty, or holds a line
+that is not all numbers, a row of the wrong width, a value that is not finite or a header that differs from the
+first. It fails in the same way when a -3 dB point lies outside the sweep, when Im(H) doesn't cross zero in the
+band, when the run ends less than 3.5 us after the kick, when a kick has no response and when trim is given no
+kick time.
+
+`tests/test_resonance.py` runs RLC decks from `tests/cases` through ngspice and holds fc within 0.1 % and Q within
+1 % of the hand calculation, for plain, inverting and unstable tanks, and the decay rate within 3 % of pi fc / Q.
+A pair of nodes with a 25 MHz differential and a 3 MHz common-mode resonance, kicked in both modes at once, gives
+the same envelopes as each mode kicked alone.
