@@ -142,12 +142,14 @@ set wr_singlescale
 set wr_vecnames
 * check the operating point: both common modes near vcm, both load gates away from the rails
 op
-let op_cm_a_mv = 1000 * ((v(outp) + v(outn)) / 2 - v(vcm))
-let op_cm_b_mv = 1000 * ((v(xdut.bp) + v(xdut.bn)) / 2 - v(vcm))
-let op_vload_a_v = v(xdut.vla)
-let op_vload_b_v = v(xdut.vlb)
-let op_vdd_v = v(vdd)
-print op_vdd_v op_cm_a_mv op_cm_b_mv op_vload_a_v op_vload_b_v
+let vdd_v = v(vdd)
+let vcm_v = v(vcm)
+let cm_a_mv = 1000 * ((v(outp) + v(outn)) / 2 - v(vcm))
+let cm_b_mv = 1000 * ((v(xdut.bp) + v(xdut.bn)) / 2 - v(vcm))
+let vload_a_v = v(xdut.vla)
+let vload_b_v = v(xdut.vlb)
+let idd_ua = -1e6 * i(vdd)
+print vdd_v vcm_v cm_a_mv cm_b_mv vload_a_v vload_b_v idd_ua
 * sign of the transfer well below resonance (inverting or not)
 ac lin 1 2e6 2e6
 let kr = imag(v(outp) - v(outn))

@@ -129,12 +129,14 @@ set wr_vecnames
 set appendwrite
 * check the operating point: both common modes near vcm, both load gates away from the rails
 op
-let op_cm_a_mv = 1000 * ((v(outp) + v(outn)) / 2 - v(vcm))
-let op_cm_b_mv = 1000 * ((v(xdut.bp) + v(xdut.bn)) / 2 - v(vcm))
-let op_vload_a_v = v(xdut.vla)
-let op_vload_b_v = v(xdut.vlb)
-let op_vdd_v = v(vdd)
-print op_vdd_v op_cm_a_mv op_cm_b_mv op_vload_a_v op_vload_b_v
+let vdd_v = v(vdd)
+let vcm_v = v(vcm)
+let cm_a_mv = 1000 * ((v(outp) + v(outn)) / 2 - v(vcm))
+let cm_b_mv = 1000 * ((v(xdut.bp) + v(xdut.bn)) / 2 - v(vcm))
+let vload_a_v = v(xdut.vla)
+let vload_b_v = v(xdut.vlb)
+let idd_ua = -1e6 * i(vdd)
+print vdd_v vcm_v cm_a_mv cm_b_mv vload_a_v vload_b_v idd_ua
 * every gcode at both fcode ends; the fcodes between them where the gcode's range meets 20 to 30 MHz,
 * since codes inside a range that lies wholly outside the band bear on none of the figures
 set fguess = 1.5e7
