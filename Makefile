@@ -1,7 +1,7 @@
 # sawband-sizer build
 
 CELLS       := gm_gyrator negative_conductance gm_input cap_node_b cap_node_a bias varactor_bank cmfb resonator
-BENCHES     := gm_gyrator_cell negative_conductance_cell gyrator bias_cell varactor_bank_cell cmfb_loop cmfb_step
+BENCHES     := gm_gyrator_cell negative_conductance_cell gyrator bias_cell varactor_bank_cell cmfb_loop cmfb_step tune trim supply
 PYTHON      ?= python3
 PDK         ?= sky130A
 MAGICRC      = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
