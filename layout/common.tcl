@@ -1249,3 +1249,64 @@ proc layout::plate_tap {x plate_y2 cap_y2} {
     rect metal3 [expr {$x - $half}] [expr {$y - $metal3_pad}] [expr {$x + $half}] $top
     return [list $y $top]
 }
+
+# Read signed-off cells from their GDS as read-only subcells, so that the
+# level above writes them back exactly as they were checked
+proc layout::read_cells {folder cells} {
+    gds readonly true
+    foreach cell $cells {
+        gds read [file join $folder $cell.gds]
+    }
+}
+
+# Find the bounding box of a cell turned by orient about its origin
+proc layout::cell_extent {name orient} {
+    box values 0 0 0 0
+    getcell $name $orient child 0 0 parent 0 0
+    identify extent_probe
+    select cell extent_probe
+    set extent [box values]
+    delete
+    select clear
+    return $extent
+}
+
+# Place an instance of a cell turned by orient (0, 90, 180, 270, h or v)
+# with the lower left corner of its bounding box at (x, y). Returns the
+# orientation, the offset that the cell's origin moves to, and the size.
+proc layout::place_cell {instance name x y orient} {
+    lassign [cell_extent $name $orient] x1 y1 x2 y2
+    set dx [expr {$x - $x1}]
+    set dy [expr {$y - $y1}]
+    box values 0 0 0 0
+    getcell $name $orient child 0 0 parent $dx $dy
+    identify $instance
+    select clear
+    return [list $orient $dx $dy [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+}
+
+# Map a point of a cell placed by place_cell into the parent
+proc layout::map_point {placed px py} {
+    lassign $placed orient dx dy
+    switch -- $orient {
+        0 {set p [list $px $py]}
+        h {set p [list [expr {-$px}] $py]}
+        v {set p [list $px [expr {-$py}]]}
+        180 {set p [list [expr {-$px}] [expr {-$py}]]}
+        90 {set p [list $py [expr {-$px}]]}
+        270 {set p [list [expr {-$py}] $px]}
+        default {error "orientation $orient is not handled"}
+    }
+    lassign $p x y
+    return [list [expr {$x + $dx}] [expr {$y + $dy}]]
+}
+
+# Stack vias from metal1 up to metal5 at (x, y), with a pad on every metal
+proc layout::stack_to_metal5 {x y} {
+    via1 $x $y
+    via2 $x $y
+    foreach {layer size} {metal3 0.4 via3 0.4 metal4 1.18 via4 1.18 metal5 1.6} {
+        set half [expr {[um $size] / 2}]
+        rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+}
