@@ -70,6 +70,9 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl build/layout/sizes.tcl | env
 	  || { tail -n 30 magic.log; echo "error: layout script $< failed (build/layout/$*/magic.log)" >&2; exit 1; }
 	@test -s $@ || { tail -n 30 build/layout/$*/magic.log; echo "error: layout script $< wrote no $@" >&2; exit 1; }
 
+# The top reads the other cells' GDS
+build/gds/resonator.gds: $(filter-out build/gds/resonator.gds,$(GDS))
+
 # Device tables
 tables: env $(TABLES)
 

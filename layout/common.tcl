@@ -1305,7 +1305,7 @@ proc layout::map_point {placed px py} {
 proc layout::stack_to_metal5 {x y} {
     via1 $x $y
     via2 $x $y
-    foreach {layer size} {metal3 0.4 via3 0.4 metal4 1.18 via4 1.18 metal5 1.6} {
+    foreach {layer size} {metal3 0.5 via3 0.4 metal4 1.18 via4 1.18 metal5 1.6} {
         set half [expr {[um $size] / 2}]
         rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     }

@@ -106,7 +106,7 @@ if {[catch {
     lassign [place xcma cmfb [expr {$a(vcm) + 1.2}] $band 0] xcma_left - xcma_right -
 
     # Stack the right column: bank on its side, negative conductance, node A capacitor
-    set rc [expr {$a(vss_right) + 1.0}]
+    set rc [expr {$a(vss_right) + 1.6}]
     lassign [place xbank varactor_bank $rc 1.2 270] - - bank_right bank_top
     lassign [place xnc negative_conductance $rc [expr {$bank_top + 1.54}] h] - nc_bottom nc_right nc_top
     lassign [place xca cap_node_a $rc [expr {$nc_top + 1.38}] 0] - xca_bottom xca_right -
@@ -124,22 +124,31 @@ if {[catch {
     r metal1 [expr {$bank_right - 0.8}] 0 $bank_right 1.6
     r metal1 $gyrator_left $xin_top $column_right [expr {$xin_top + 1.0}]
     r nwell $gyrator_left $xin_top $column_right [expr {$xin_top + 1.0}]
-    r metal1 $gyrator_left $xfb_top $a(vss_left) [expr {$xfb_top + 4.0}]
+    foreach x [list 30.0 60.0 90.0 [expr {$column_right - 1.5}]] {
+        r metal1 $x [expr {$xfb_top - 0.4}] [expr {$x + 1.0}] [expr {$xfb_top + 4.4}]
+    }
+    r metal1 [expr {$column_right - 1.5}] [expr {$xfb_top + 1.7}] [expr {$a(vss_left) + 0.2}] [expr {$xfb_top + 2.3}]
     r metal1 $bias_left $xfwd_top $column_right $bias_bottom
     lassign [at xbias -39.48 0] nx1
     lassign [at xbias 39.48 0] nx2
     r nwell [expr {min($nx1, $nx2)}] $xfwd_top [expr {max($nx1, $nx2)}] $bias_bottom
 
-    # The floor under the top band is cut where the bias nets dive under node A
+    # Strap the bias rail to the loop rails above, and join the two loops and
+    # the A shields over the place where the bias nets dive under node A.
+    # Narrow straps keep the rails out of the wide metal spacing rules.
     set cut_x1 [expr {$a(vlb) - 1.4}]
     set cut_x2 [expr {$a(vss_right) + 1.4}]
-    r metal1 $x0 $channel_bottom $cut_x1 $band
-    r metal1 $cut_x2 $channel_bottom [expr {$xcma_right + 0.16}] $band
-    r metal1 $cut_x1 [expr {$channel_bottom + 2.15}] $cut_x2 $band
+    foreach x {80.0 100.0 120.0} {
+        r metal1 $x [expr {$channel_bottom - 0.4}] [expr {$x + 1.0}] [expr {$band + 0.4}]
+    }
+    r metal1 [expr {$xcmb_right - 0.5}] [expr {$channel_bottom + 3.0}] [expr {$xcma_left + 0.5}] [expr {$band + 0.2}]
 
-    # Tie node B capacitor's bottom plates to the floor at its left corner
+    # Tie node B capacitor's bottom plates and the B shields to the bias rail
     r metal3 $x0 [expr {$band - 1.6}] [expr {$x0 + 0.5}] [expr {$band + 0.8}]
     v12 [expr {$x0 + 0.25}] [expr {$band - 1.2}]
+    r metal1 $x0 [expr {$channel_bottom + 0.2}] [expr {$x0 + 0.5}] [expr {$band - 1.0}]
+    r metal1 $x0 [expr {$channel_bottom + 0.2}] [expr {$bias_left + 1.4}] [expr {$channel_bottom + 0.9}]
+    r metal1 [expr {$bias_left + 0.4}] [expr {$channel_bottom - 0.4}] [expr {$bias_left + 1.4}] [expr {$channel_bottom + 0.9}]
 
     # Join the vdd rails of the top band and run the strap down the right edge
     set vdd_y1 [expr {$cmfb_top - 0.8}]
@@ -227,9 +236,9 @@ if {[catch {
     set b(bn) 14.6
     set b(vss_right) 15.4
     set turn(vss_right) [expr {$channel_bottom + 2.2}]
-    set turn(bn) [expr {$turn(vss_right) + 0.75}]
-    set turn(bp) [expr {$turn(bn) + 0.75}]
-    set turn(vss_left) [expr {$turn(bp) + 0.75}]
+    set turn(bn) [expr {$turn(vss_right) + 0.7}]
+    set turn(bp) [expr {$turn(bn) + 0.7}]
+    set turn(vss_left) [expr {$turn(bp) + 0.7}]
     set rise(vss_left) [expr {$xcb_right + 1.56}]
     set rise(bp) [expr {$rise(vss_left) + 0.8}]
     set rise(bn) [expr {$rise(bp) + 0.8}]
