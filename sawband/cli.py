@@ -6,7 +6,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import cellbench, check, corners, design, netlist, pair, resonance, schematic, spice, tables, varactor
+from . import (cellbench, check, corners, design, netlist, pair, resonance, schematic, spice, supply, tables,
+               varactor)
 
 SCHEMATIC_CELLS = ("gm_slice", "gm_switch", "negative_conductance", "gm_input", "cap_node_b", "cap_node_a",
                    "bias", "varactor_unit", "varactor_driver", "cmfb")
@@ -124,7 +125,15 @@ def _check(args):
 
 
 def _measure(args):
-    print(resonance.report(resonance.measure(args.bench, args.dir, args.kick)))
+    folder = resonance.bench_folder(args.dir)
+    if args.bench == "supply":
+        if args.kick is not None:
+            raise supply.SupplyError("supply takes no kick time")
+        figures = supply.measure(folder, args.log, args.netlist)
+    else:
+        supply.operating_point(folder / args.log)
+        figures = resonance.measure(args.bench, folder, args.kick)
+    print(resonance.report(figures))
     return 0
 
 
@@ -167,10 +176,12 @@ def main(argv=None):
     relation.add_argument("--tables", default=str(tables.TABLE_DIR), help="table folder")
     relation.set_defaults(run=_check)
 
-    figures = commands.add_parser("measure", help="print the figures of the tune or trim bench's result files")
-    figures.add_argument("bench", choices=["tune", "trim"], help="bench whose files to read")
+    figures = commands.add_parser("measure", help="print the figures of a resonator bench's result files")
+    figures.add_argument("bench", choices=["tune", "trim", "supply"], help="bench whose files to read")
     figures.add_argument("--dir", help="folder of the result files (default: $SIGNOFF_DIR, else the current folder)")
     figures.add_argument("--kick", type=float, help="time of the trim bench's kick, in seconds")
+    figures.add_argument("--log", default=supply.LOG, help="the bench's ngspice log in that folder")
+    figures.add_argument("--netlist", default=supply.NETLIST, help="the supply bench's netlist of the block")
     figures.set_defaults(run=_measure)
 
     args = parser.parse_args(argv)
@@ -178,7 +189,7 @@ def main(argv=None):
         return args.run(args)
     except (design.DesignError, cellbench.BenchError, spice.SpiceError, corners.CornerError,
             tables.TableError, netlist.NetlistError, pair.PairError, check.CheckError,
-            varactor.VaractorError, resonance.ResonanceError) as error:
+            varactor.VaractorError, resonance.ResonanceError, supply.SupplyError) as error:
         print(f"sawband: {error}", file=sys.stderr)
         return 2
 

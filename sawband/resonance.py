@@ -335,9 +335,14 @@ def trim_figures(ac_path, tran_path, t_kick, target=TARGET_HZ):
 
 
 # Command
+def bench_folder(folder=None):
+    """The folder of a bench's files: folder, else $SIGNOFF_DIR, else the current folder."""
+    return Path(folder or os.environ.get("SIGNOFF_DIR") or ".")
+
+
 def measure(kind, folder=None, t_kick=None):
     """Figures of the tune or trim bench from its files in folder ($SIGNOFF_DIR, else the current folder)."""
-    folder = Path(folder or os.environ.get("SIGNOFF_DIR") or ".")
+    folder = bench_folder(folder)
     if kind == "tune":
         if t_kick is not None:
             raise ResonanceError("tune takes no kick time")
