@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 TWO_PI = 2 * math.pi
 KICK = 100e-9
+GOOD_LOG = CASES / "supply_example_run.log"
 
 # Element values of the decks in tests/cases
 GM = 1e-3
@@ -382,6 +383,7 @@ def test_tune_deck_against_the_hand_centres(runs):
 
 @pytest.mark.spice
 def test_tune_command_prints_the_figures(runs):
+    shutil.copy(GOOD_LOG, runs["tune"] / "run.log")
     env = {**os.environ, "SIGNOFF_DIR": str(runs["tune"])}
     code, out, _ = sawband("measure", "tune", env=env)
     figures = resonance.tune_figures(resonance.read_tune(runs["tune"] / "tune.data")).figures()
@@ -462,6 +464,7 @@ def test_growing_envelope_is_not_tuned(runs, tran_name):
 def test_trim_command_prints_the_figures(runs, tmp_path):
     shutil.copy(runs["ac_q45"] / "trim_ac.data", tmp_path)
     shutil.copy(runs["tran_q45_3p5us"] / "trim_tran.data", tmp_path)
+    shutil.copy(GOOD_LOG, tmp_path / "run.log")
     code, out, _ = sawband("measure", "trim", "--dir", str(tmp_path), "--kick", "100e-9")
     figures = trim(runs).figures()
     assert code == 0
@@ -495,8 +498,9 @@ def spoil(source, target, fault):
 
 @pytest.fixture
 def result_files(runs, tmp_path):
-    """A folder with good tune and trim files, as the benches leave them."""
+    """A folder with good tune and trim files and a bench log, as the benches leave them."""
     shutil.copy(runs["tune"] / "tune.data", tmp_path)
+    shutil.copy(GOOD_LOG, tmp_path / "run.log")
     shutil.copy(runs["ac_q45"] / "trim_ac.data", tmp_path)
     shutil.copy(runs["tran_q45_3p5us"] / "trim_tran.data", tmp_path)
     return tmp_path
@@ -547,6 +551,9 @@ def test_command_refuses_figures_it_cannot_give(runs, result_files):
     code, _, err = sawband("measure", "tune", "--dir", str(result_files), "--kick", "100e-9")
     assert code != 0 and "no kick" in err
     code, _, err = sawband("measure", "tune", "--dir", str(result_files / "absent"))
+    assert code != 0 and "no bench log" in err
+    (result_files / "tune.data").unlink()
+    code, _, err = sawband("measure", "tune", "--dir", str(result_files))
     assert code != 0 and "no result file" in err
 
 
