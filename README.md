@@ -166,7 +166,7 @@ specification, cell, view and fault that is not built or not met yet. No release
 | `sawband tables [--corner NAME] [--jobs N]` | sweeps the devices and passives of the design at every locked corner and every crossing of `design/corners.toml` into `build/tables` |
 | `sawband check pair` | predicts G_n and C_n of `negative_conductance` from the tables and compares them with ngspice |
 | `sawband check gyrator [--corner NAME]` | predicts the node-A admittance of the gyrator at `gcode` 0, 8 and 15 from the tables and compares it with ngspice |
-| `sawband measure tune\|trim [--dir DIR] [--kick SECONDS]` | reads the result files of the tune or trim bench and prints their figures |
+| `sawband measure tune\|trim\|supply [--dir DIR] [--kick SECONDS] [--log NAME] [--netlist NAME]` | checks a resonator bench's operating point, reads its result files and prints their figures |
 
 The commands `size`, `predict` and `codes` are not built yet.
 
@@ -372,11 +372,19 @@ The tune and trim benches write their results with `wrdata`, under `set wr_singl
 `sawband measure` turns them into the figures that the sign-off judges. H is the transfer from the input to the
 differential output at node A, V(outp - outn) / V(input). You run it as
 
-    sawband measure tune [--dir DIR]
-    sawband measure trim --kick SECONDS [--dir DIR]
+    sawband measure tune [--dir DIR] [--log NAME]
+    sawband measure trim --kick SECONDS [--dir DIR] [--log NAME]
+    sawband measure supply [--dir DIR] [--log NAME] [--netlist NAME]
 
 and it prints one `name = value` line a figure. It reads the files from DIR, or from `$SIGNOFF_DIR` when that is
-set, or else from the current folder. `--kick` is the time (s) at which the trim bench kicks the block.
+set, or else from the current folder. `--kick` is the time (s) at which the trim bench kicks the block. `--log`
+names the bench's ngspice log in that folder (`run.log` by default), and `--netlist` the supply bench's netlist of
+the block (`cells.spice` by default).
+
+Every bench first checks its operating point. The deck prints `vdd_v`, `vcm_v`, `cm_a_mv`, `cm_b_mv`,
+`vload_a_v`, `vload_b_v` and `idd_ua` into its log after its `op`, and the command fails when either common mode
+is more than 30 mV from `vcm` or either load gate lies within 0.1 V of a rail, as the common-mode loop benches do.
+The figures of a bench that fails this check would describe a circuit that the block cannot be.
 
 | file | vectors |
 |---|---|
@@ -428,15 +436,49 @@ common-mode resonance as well.
 The run must last at least 3.5 us after the kick. At Q 45 the envelope of a stable resonator falls to only 0.175
 of its peak in 2 us, so a shorter run would fail it.
 
+### Supply tails
+
+The supply bench runs one operating point at the top codes (`gcode` 15, `qcode` 15, `fcode` 63) with
+`.option savecurrents` and writes every vector to the ASCII raw file `supply.raw`. The command flattens the block's
+netlist down to its kit devices, follows the deck's `.include` lines (but not the kit's model files), and sorts the
+nfet pairs by the nets that they join, so it reads a flat extracted netlist, which names no cell, in the same way
+as a hierarchical one.
+
+| group | gates on | drains on |
+|---|---|---|
+| `fwd` | `outp`, `outn` | `bp`, `bn` |
+| `fb` | `bp`, `bn` | `outp`, `outn` |
+| `input` | `inp`, `inn` | `outp`, `outn` |
+| `nc` | `outp`, `outn` | `outn`, `outp` (cross-coupled) |
+
+A tail is the net on the other side of a group's pair devices. Its current is the sum of the `id` of those devices,
+and its voltage is the node voltage from the raw file. Note that ngspice gives `id` in the direction of
+conduction, so a finger that Magic lists with its drain on the tail counts the same. A device whose drain and
+source are on one net is a dummy and is left out.
+
+| figure | meaning |
+|---|---|
+| `tail_ua_<group>_min`, `tail_ua_<group>_max` | least and largest tail current of the group, in uA |
+| `tail_v_<group>_min` | lowest tail voltage of the group, the headroom of its tail device, in V |
+| `tails_<group>` | number of tails in the group: 23 for `fwd` and `fb` (one a slice), 1 for `input` and `nc` |
+
+At the top codes every gyrator slice is on, so the 23 slice tails of each gyrator all carry about 3.33 uA. A group
+without a pair device, a tail that holds only one side of a pair, a pair device with a multiplier and a vector that
+the raw file lacks are errors.
+
 ### Errors
 
 The command exits with status 2 and a message on standard error when a file is missing or empty, or holds a line
 that is not all numbers, a row of the wrong width, a value that is not finite or a header that differs from the
 first. It fails in the same way when a -3 dB point lies outside the sweep, when Im(H) doesn't cross zero in the
 band, when the run ends less than 3.5 us after the kick, when a kick has no response and when trim is given no
-kick time.
+kick time. Every bench fails when its log is missing, lacks one of the operating-point figures or shows a false
+operating point, and the supply bench also when its raw file is missing, empty, binary or garbled, holds other than
+one point, or holds a value that is not finite.
 
 `tests/test_resonance.py` runs RLC decks from `tests/cases` through ngspice and holds fc within 0.1 % and Q within
 1 % of the hand calculation, for plain, inverting and unstable tanks, and the decay rate within 3 % of pi fc / Q.
 A pair of nodes with a 25 MHz differential and a 3 MHz common-mode resonance, kicked in both modes at once, gives
-the same envelopes as each mode kicked alone.
+the same envelopes as each mode kicked alone. `tests/test_supply.py` reads the tails of a hand netlist, in
+hierarchical and flat form, from a hand raw file against the hand sums, and runs a deck of kit pairs through ngspice
+to show that each tail carries what its tail device sinks.
