@@ -22,7 +22,7 @@ NODE_B = ("bp", "bn")
 INPUT = ("inp", "inn")
 SIGNAL_NETS = set(NODE_A + NODE_B + INPUT)
 
-# Gate nets and drain nets of each group of pairs; nc's drains are the outputs crossed over
+# Gate and drain nets of each group of pairs, where nc's drains are the outputs crossed over
 GROUPS = {"fwd": (NODE_A, NODE_B), "fb": (NODE_B, NODE_A), "input": (INPUT, NODE_A), "nc": (NODE_A, NODE_A)}
 TOKEN = re.compile(r"(?:[^\s'\"{]+|'[^']*'|\"[^\"]*\"|\{[^}]*\})+")
 
@@ -211,7 +211,7 @@ def _multiplier(params, name):
 def flatten(text, top, prefix):
     """Kit devices of subcircuit top, each with its instance path under prefix and its nets named as in top."""
     cells, global_nets = _subckts(text)
-    top = top.lower()
+    top, prefix = top.lower(), prefix.lower()
     if top not in cells:
         raise SupplyError(f"the netlist has no subcircuit {top}")
     devices = []
@@ -242,7 +242,7 @@ def flatten(text, top, prefix):
             expand(model, dict(zip(inner_ports, mapped)), here, inner_scope, scale, depth + 1)
 
     ports = cells[top][0]
-    expand(top, {port: port for port in ports}, prefix.lower(), "", 1.0, 0)
+    expand(top, {port: port for port in ports}, prefix, "", 1.0, 0)
     return devices
 
 
@@ -267,11 +267,11 @@ def pairs(devices):
     return found
 
 
-def tail_figures(devices, vectors, prefix=PREFIX, groups=tuple(GROUPS)):
+def tail_figures(devices, vectors, prefix=PREFIX):
     """Least and largest tail current, least tail voltage and tail count of each group."""
     found = pairs(devices)
     figures = {}
-    for group in groups:
+    for group in GROUPS:
         tails = found.get(group)
         gates, drains = GROUPS[group]
         if not tails:
@@ -287,9 +287,11 @@ def tail_figures(devices, vectors, prefix=PREFIX, groups=tuple(GROUPS)):
             if scaled:
                 raise SupplyError(f"{', '.join(scaled)} carry a multiplier; their current can't be read")
 
-            # Add the channel currents, which ngspice gives in the direction of conduction
+            # Add the pair's currents
+            # ngspice gives a MOSFET's id in its direction of conduction, so a finger that is listed with its
+            # drain on the tail, as Magic often writes it, needs no change of sign.
             currents.append(sum(vector(vectors, device.current(), "i") for device in members))
-            voltages.append(vector(vectors, f"{prefix}.{tail}", "v"))
+            voltages.append(vector(vectors, f"{prefix.lower()}.{tail}", "v"))
         currents = np.array(currents) * 1e6
         figures[f"tail_ua_{group}_min"] = float(np.min(currents))
         figures[f"tail_ua_{group}_max"] = float(np.max(currents))
