@@ -118,11 +118,14 @@ C {lab_pin.sym} 1260 -620 0 0 {name=l88 lab=vdd}
 C {lab_pin.sym} 1260 -580 0 0 {name=l89 lab=GND}
 C {code_shown.sym} -600 900 0 0 {name=control only_toplevel=false
 value=".param vdd=1.8
+* nodesets near the operating point at any supply, so that the first Newton iteration converges
 .nodeset v(outp)=\{2*vdd/3\} v(outn)=\{2*vdd/3\} v(vcm)=\{2*vdd/3\} v(xdut.bp)=\{2*vdd/3\} v(xdut.bn)=\{2*vdd/3\}
-.nodeset v(xdut.vla)=0.65 v(xdut.vlb)=0.65 v(xdut.vtg)=0.72 v(xdut.vti)=0.77 v(xdut.qb)=0.59
-.nodeset v(xdut.xbias.pgate)=0.64 v(xdut.xbias.xg)=0.42 v(xdut.xbias.xi)=0.42
-.nodeset v(xdut.xcma.x)=\{2*vdd/3-0.09\} v(xdut.xcmb.x)=\{2*vdd/3-0.09\} v(xdut.xcma.sslow)=0.51 v(xdut.xcmb.sslow)=0.51
-.nodeset v(xdut.xcma.dsense)=0.67 v(xdut.xcmb.dsense)=0.67
+.nodeset v(xdut.vla)=\{vdd-1.13\} v(xdut.vlb)=\{vdd-1.13\} v(xdut.vtg)=0.72 v(xdut.vti)=0.77 v(xdut.qb)=0.59
+.nodeset v(xdut.xbias.pgate)=\{vdd-1.16\} v(xdut.xbias.xg)=\{2*vdd/3-0.77\} v(xdut.xbias.xi)=\{2*vdd/3-0.77\}
+.nodeset v(xdut.xcma.x)=1.12 v(xdut.xcmb.x)=1.12 v(xdut.xcma.sslow)=\{2*vdd/3-0.68\} v(xdut.xcmb.sslow)=\{2*vdd/3-0.68\}
+.nodeset v(xdut.xcma.dsense)=\{vdd-1.13\} v(xdut.xcmb.dsense)=\{vdd-1.13\} v(xdut.xcma.y)=\{vdd-0.835\} v(xdut.xcmb.y)=\{vdd-0.835\}
+.nodeset v(xdut.xcma.sref)=\{2*vdd/3-0.77\} v(xdut.xcmb.sref)=\{2*vdd/3-0.77\}
+.nodeset v(xdut.xcma.ssense)=\{2*vdd/3-0.77\} v(xdut.xcmb.ssense)=\{2*vdd/3-0.77\}
 .option savecurrents
 .control
 set filetype=ascii
@@ -170,5 +173,6 @@ let idd_ua = -1e6 * i(vdd)
 print vdd_v vcm_v cm_a_mv cm_b_mv vload_a_v vload_b_v idd_ua
 let idd_ma = -1000 * i(vdd)
 print idd_ma
+remzerovec
 write supply.raw
 .endc"}
