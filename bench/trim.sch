@@ -130,6 +130,9 @@ C {lab_pin.sym} 600 -430 0 0 {name=l96 lab=GND}
 C {lab_pin.sym} 600 -370 0 0 {name=l97 lab=outn}
 C {code_shown.sym} -600 900 0 0 {name=control only_toplevel=false
 value=".param vdd=1.8
+* a smaller gmin keeps ngspice's gmin stepping, where it is needed at a new code, from driving the kit
+* varactor's charge expression out of range
+.option gmin=1e-15
 * nodesets near the operating point at any supply, so that the first Newton iteration converges
 .nodeset v(outp)=\{2*vdd/3\} v(outn)=\{2*vdd/3\} v(vcm)=\{2*vdd/3\} v(xdut.bp)=\{2*vdd/3\} v(xdut.bn)=\{2*vdd/3\}
 .nodeset v(xdut.vla)=\{vdd-1.13\} v(xdut.vlb)=\{vdd-1.13\} v(xdut.vtg)=0.72 v(xdut.vti)=0.77 v(xdut.qb)=0.59
@@ -657,16 +660,19 @@ print gcode fcode qcode
 ac lin 201 23e6 27e6
 let h = v(outp) - v(outn)
 wrdata trim_ac.data h
+let hi = imag(h)
+meas ac fc_trimmed when hi=0 cross=1
+set fx = \\\"$&fc_trimmed\\\"
 destroy
-* input-referred noise at the centre frequency
-noise v(outp,outn) vd lin 1 $fx $fx
-setplot noise1
-let vn_nv = 1e9 * inoise_spectrum
-print vn_nv
 * ring-down after a differential and a common-mode kick together at 0.1 us
 tran 1n 3.65u 0 1n
 let vd = v(outp) - v(outn)
 let vc = (v(outp) + v(outn)) / 2
 wrdata trim_tran.data vd vc
+* input-referred noise at the centre frequency
+noise v(outp,outn) vd lin 1 $fx $fx
+setplot noise1
+let vn_nv = 1e9 * inoise_spectrum
+print vn_nv
 rusage all
 .endc"}
