@@ -116,23 +116,23 @@ C {lab_pin.sym} 1300 -630 0 0 {name=l86 lab=qcode[3]}
 C {lab_pin.sym} 1300 -570 0 0 {name=l87 lab=GND}
 C {lab_pin.sym} 1260 -620 0 0 {name=l88 lab=vdd}
 C {lab_pin.sym} 1260 -580 0 0 {name=l89 lab=GND}
-C {isource.sym} 300 -400 0 0 {name=Ikick_dp value="pulse(0 100u 100n 0.1n 0.1n 2n 10)"}
+C {isource.sym} 300 -400 0 0 {name=Ikick_dp value="pulse(0 20u 500n 0.1n 0.1n 2n 10)"}
 C {lab_pin.sym} 300 -430 0 0 {name=l90 lab=GND}
 C {lab_pin.sym} 300 -370 0 0 {name=l91 lab=outp}
-C {isource.sym} 400 -400 0 0 {name=Ikick_dn value="pulse(0 100u 100n 0.1n 0.1n 2n 10)"}
+C {isource.sym} 400 -400 0 0 {name=Ikick_dn value="pulse(0 20u 500n 0.1n 0.1n 2n 10)"}
 C {lab_pin.sym} 400 -430 0 0 {name=l92 lab=outn}
 C {lab_pin.sym} 400 -370 0 0 {name=l93 lab=GND}
-C {isource.sym} 500 -400 0 0 {name=Ikick_cp value="pulse(0 100u 100n 0.1n 0.1n 2n 10)"}
+C {isource.sym} 500 -400 0 0 {name=Ikick_cp value="pulse(0 20u 500n 0.1n 0.1n 2n 10)"}
 C {lab_pin.sym} 500 -430 0 0 {name=l94 lab=GND}
 C {lab_pin.sym} 500 -370 0 0 {name=l95 lab=outp}
-C {isource.sym} 600 -400 0 0 {name=Ikick_cn value="pulse(0 100u 100n 0.1n 0.1n 2n 10)"}
+C {isource.sym} 600 -400 0 0 {name=Ikick_cn value="pulse(0 20u 500n 0.1n 0.1n 2n 10)"}
 C {lab_pin.sym} 600 -430 0 0 {name=l96 lab=GND}
 C {lab_pin.sym} 600 -370 0 0 {name=l97 lab=outn}
 C {code_shown.sym} -600 900 0 0 {name=control only_toplevel=false
 value=".param vdd=1.8
-* a smaller gmin keeps ngspice's gmin stepping, where it is needed at a new code, from driving the kit
-* varactor's charge expression out of range
-.option gmin=1e-15
+* at fast_cold the first Newton iteration fails at most codes; with the default gmin steps, ngspice's gmin
+* stepping drove the kit varactor's charge expression out of range at some codes (design review, issue 10)
+.option gmin=1e-15 gminfactor=1.1
 * nodesets near the operating point at any supply, so that the first Newton iteration converges
 .nodeset v(outp)=\{2*vdd/3\} v(outn)=\{2*vdd/3\} v(vcm)=\{2*vdd/3\} v(xdut.bp)=\{2*vdd/3\} v(xdut.bn)=\{2*vdd/3\}
 .nodeset v(xdut.vla)=\{vdd-1.13\} v(xdut.vlb)=\{vdd-1.13\} v(xdut.vtg)=0.72 v(xdut.vti)=0.77 v(xdut.qb)=0.59
@@ -656,6 +656,17 @@ let gcode = $gsel
 let fcode = $fsel
 let qcode = $qsel
 print gcode fcode qcode
+* check the operating point again at the trimmed codes
+op
+let final_vdd_v = v(vdd)
+let final_vcm_v = v(vcm)
+let final_cm_a_mv = 1000 * ((v(outp) + v(outn)) / 2 - v(vcm))
+let final_cm_b_mv = 1000 * ((v(xdut.bp) + v(xdut.bn)) / 2 - v(vcm))
+let final_vload_a_v = v(xdut.vla)
+let final_vload_b_v = v(xdut.vlb)
+let final_idd_ua = -1e6 * i(vdd)
+print final_vdd_v final_vcm_v final_cm_a_mv final_cm_b_mv final_vload_a_v final_vload_b_v final_idd_ua
+destroy all
 * the trimmed response for the post step
 ac lin 201 23e6 27e6
 let h = v(outp) - v(outn)
@@ -664,11 +675,13 @@ let hi = imag(h)
 meas ac fc_trimmed when hi=0 cross=1
 set fx = \\\"$&fc_trimmed\\\"
 destroy
-* ring-down after a differential and a common-mode kick together at 0.1 us
-tran 1n 3.65u 0 1n
+* ring-down after a differential and a common-mode kick together at 0.5 us, with 0.5 us before it to show the
+* block quiet; node B's common mode is written too
+tran 1n 4.05u 0 1n
 let vd = v(outp) - v(outn)
 let vc = (v(outp) + v(outn)) / 2
-wrdata trim_tran.data vd vc
+let vcb = (v(xdut.bp) + v(xdut.bn)) / 2
+wrdata trim_tran.data vd vc vcb
 * input-referred noise at the centre frequency
 noise v(outp,outn) vd lin 1 $fx $fx
 setplot noise1

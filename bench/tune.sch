@@ -118,9 +118,9 @@ C {lab_pin.sym} 1260 -620 0 0 {name=l88 lab=vdd}
 C {lab_pin.sym} 1260 -580 0 0 {name=l89 lab=GND}
 C {code_shown.sym} -600 900 0 0 {name=control only_toplevel=false
 value=".param vdd=1.8
-* a smaller gmin keeps ngspice's gmin stepping, where it is needed at a new code, from driving the kit
-* varactor's charge expression out of range
-.option gmin=1e-15
+* at fast_cold the first Newton iteration fails at most codes; with the default gmin steps, ngspice's gmin
+* stepping drove the kit varactor's charge expression out of range at some codes (design review, issue 10)
+.option gmin=1e-15 gminfactor=1.1
 * nodesets near the operating point at any supply, so that the first Newton iteration converges
 .nodeset v(outp)=\{2*vdd/3\} v(outn)=\{2*vdd/3\} v(vcm)=\{2*vdd/3\} v(xdut.bp)=\{2*vdd/3\} v(xdut.bn)=\{2*vdd/3\}
 .nodeset v(xdut.vla)=\{vdd-1.13\} v(xdut.vlb)=\{vdd-1.13\} v(xdut.vtg)=0.72 v(xdut.vti)=0.77 v(xdut.qb)=0.59

@@ -132,7 +132,12 @@ def _measure(args):
         figures = supply.measure(folder, args.log, args.netlist)
     else:
         supply.operating_point(folder / args.log)
-        figures = resonance.measure(args.bench, folder, args.kick)
+        # The trim bench checks its operating point again at the trimmed codes, and writes node B's common mode
+        common = ("vc",)
+        if args.bench == "trim":
+            supply.operating_point(folder / args.log, "final_")
+            common = ("vc", "vcb")
+        figures = resonance.measure(args.bench, folder, args.kick, common)
     print(resonance.report(figures))
     return 0
 

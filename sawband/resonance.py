@@ -16,6 +16,7 @@ FC_LIMIT_PCT = 0.5
 Q_LIMIT = 30.0
 MIN_RUN = 3.5e-6
 BASELINE = 20e-9
+QUIET = 0.4e-6
 TAIL = 1e-6
 BLOCK = 0.1e-6
 FLOOR = 1e-4
@@ -143,10 +144,10 @@ def read_trim_ac(path):
     return _real(vectors, "frequency", path), _complex(vectors, "h", path)
 
 
-def read_trim_tran(path):
-    """Time, vd and vc of the trim transient file."""
+def read_trim_tran(path, columns=("vd", "vc")):
+    """Time and the named traces of the trim transient file."""
     vectors = read_wrdata(path)
-    return tuple(_real(vectors, name, path) for name in ("time", "vd", "vc"))
+    return tuple(_real(vectors, name, path) for name in ("time", *columns))
 
 
 # Centre frequency and Q
@@ -262,14 +263,20 @@ def deviation(time, x, t_kick):
 
 
 def ring_ratio(time, dev, t_kick):
-    """Largest deviation over the last 1 us of the run over the largest one after the kick."""
+    """Largest deviation over the last 1 us of the run, or before the kick where that is larger, over the largest
+    one after the kick.
+
+    The deviation before the kick (over up to 0.4 us) counts, so that a block that already oscillates at a low level
+    before it is kicked reads that level as ringing."""
     time, dev = _trace(time, dev)
     if time[-1] - TAIL <= t_kick:
         raise ResonanceError(f"the run ends {(time[-1] - t_kick) * 1e6:.6g} us after the kick, within 1 us")
     peak = float(np.max(dev[time >= t_kick]))
     if peak == 0:
         raise ResonanceError(f"no response to the kick at {t_kick * 1e6:.6g} us")
-    return float(np.max(dev[time >= time[-1] - TAIL])) / peak
+    before = (time >= t_kick - QUIET) & (time < t_kick)
+    quiet = float(np.max(dev[before])) if np.any(before) else 0.0
+    return max(float(np.max(dev[time >= time[-1] - TAIL])), quiet) / peak
 
 
 def decay_rate(time, dev, t_kick, block=BLOCK):
@@ -311,8 +318,10 @@ def envelope(time, x, t_kick):
     return ring_ratio(time, dev, t_kick), decay_rate(time, dev, t_kick)
 
 
-def trim_figures(ac_path, tran_path, t_kick, target=TARGET_HZ):
-    """Centre, Q and both ring-downs of the trim bench's files, and whether the resonator is tuned."""
+def trim_figures(ac_path, tran_path, t_kick, target=TARGET_HZ, common=("vc",)):
+    """Centre, Q and both ring-downs of the trim bench's files, and whether the resonator is tuned.
+
+    common names the common-mode traces; the worst of them (the largest ratio, the slowest decay) is reported."""
     if not math.isfinite(t_kick):
         raise ResonanceError(f"the kick time {t_kick} is not a number")
     freq, h = read_trim_ac(ac_path)
@@ -320,13 +329,17 @@ def trim_figures(ac_path, tran_path, t_kick, target=TARGET_HZ):
     q = quality(freq, h)
 
     # Refuse a run too short to tell a slow decay from none
-    time, vd, vc = read_trim_tran(tran_path)
+    if not common:
+        raise ResonanceError("trim needs at least one common-mode trace")
+    time, vd, *traces = read_trim_tran(tran_path, ("vd", *common))
     run = time[-1] - t_kick
     if run < MIN_RUN * (1 - SLACK):
         raise ResonanceError(f"{tran_path}: the run ends {run * 1e6:.6g} us after the kick at "
                              f"{t_kick * 1e6:.6g} us, short of the {MIN_RUN * 1e6:g} us needed")
     ratio, rate = envelope(time, vd, t_kick)
-    cm_ratio, cm_rate = envelope(time, vc, t_kick)
+    # Take the worst common mode: the largest ratio and the slowest decay
+    rings = [envelope(time, trace, t_kick) for trace in traces]
+    cm_ratio, cm_rate = max(ring[0] for ring in rings), min(ring[1] for ring in rings)
 
     error = (fc - target) / target * 100
     decays = rate > 0 and ratio < 1 and cm_rate > 0 and cm_ratio < 1
@@ -340,7 +353,7 @@ def bench_folder(folder=None):
     return Path(folder or os.environ.get("SIGNOFF_DIR") or ".")
 
 
-def measure(kind, folder=None, t_kick=None):
+def measure(kind, folder=None, t_kick=None, common=("vc",)):
     """Figures of the tune or trim bench from its files in folder ($SIGNOFF_DIR, else the current folder)."""
     folder = bench_folder(folder)
     if kind == "tune":
@@ -351,7 +364,7 @@ def measure(kind, folder=None, t_kick=None):
         if t_kick is None:
             raise ResonanceError("trim needs the kick time (--kick SECONDS)")
         ac, tran = (folder / name for name in FILES["trim"])
-        return trim_figures(ac, tran, t_kick).figures()
+        return trim_figures(ac, tran, t_kick, common=common).figures()
     raise ResonanceError(f"unknown bench {kind!r}; use tune or trim")
 
 

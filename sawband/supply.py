@@ -301,13 +301,16 @@ def tail_figures(devices, vectors, prefix=PREFIX):
 
 
 # Operating point
-def operating_point(path):
-    """Figures that a resonator bench printed into its log, once they pass the operating-point check."""
+def operating_point(path, prefix=""):
+    """Figures that a resonator bench printed into its log, once they pass the operating-point check.
+
+    prefix picks a second set that the bench printed under other names (final_ for the trimmed codes)."""
     path = Path(path)
     if not path.is_file():
         raise SupplyError(f"no bench log {path}")
     try:
-        printed = spice.results(path.read_text(errors="replace"), cmloop.PRINTED)
+        printed = spice.results(path.read_text(errors="replace"), [prefix + name for name in cmloop.PRINTED])
+        printed = {name[len(prefix):]: value for name, value in printed.items()}
         cmloop.check_operating_point(printed)
     except (spice.SpiceError, cmloop.CmLoopError) as error:
         raise SupplyError(f"{path}: {error}") from None

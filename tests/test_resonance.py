@@ -16,6 +16,7 @@ CASES = ROOT / "tests" / "cases"
 TWO_PI = 2 * math.pi
 KICK = 100e-9
 GOOD_LOG = CASES / "supply_example_run.log"
+TRIM_LOG = CASES / "trim_example_run.log"
 
 # Element values of the decks in tests/cases
 GM = 1e-3
@@ -392,6 +393,15 @@ def test_tune_command_prints_the_figures(runs):
     assert [line.split(" = ")[0] for line in out.splitlines()] == ["fc_min_mhz", "fc_max_mhz", "step_max_pct"]
 
 
+def with_node_b(source, target, column="vd"):
+    """Copy a trim transient file with a node-B common-mode column vcb, taken from another of its columns."""
+    lines = source.read_text().splitlines()
+    names = lines[0].split()
+    index = names.index(column)
+    rows = [lines[0] + "  vcb"] + [line + "  " + line.split()[index] for line in lines[1:]]
+    target.write_text("\n".join(rows) + "\n")
+
+
 # Trim figures
 def trim(runs, ac_name="q45", tran_name="q45_3p5us"):
     return resonance.trim_figures(runs[f"ac_{ac_name}"] / "trim_ac.data", runs[f"tran_{tran_name}"] / "trim_tran.data",
@@ -463,8 +473,8 @@ def test_growing_envelope_is_not_tuned(runs, tran_name):
 @pytest.mark.spice
 def test_trim_command_prints_the_figures(runs, tmp_path):
     shutil.copy(runs["ac_q45"] / "trim_ac.data", tmp_path)
-    shutil.copy(runs["tran_q45_3p5us"] / "trim_tran.data", tmp_path)
-    shutil.copy(GOOD_LOG, tmp_path / "run.log")
+    with_node_b(runs["tran_q45_3p5us"] / "trim_tran.data", tmp_path / "trim_tran.data", "vc")
+    shutil.copy(TRIM_LOG, tmp_path / "run.log")
     code, out, _ = sawband("measure", "trim", "--dir", str(tmp_path), "--kick", "100e-9")
     figures = trim(runs).figures()
     assert code == 0
@@ -500,9 +510,9 @@ def spoil(source, target, fault):
 def result_files(runs, tmp_path):
     """A folder with good tune and trim files and a bench log, as the benches leave them."""
     shutil.copy(runs["tune"] / "tune.data", tmp_path)
-    shutil.copy(GOOD_LOG, tmp_path / "run.log")
+    shutil.copy(TRIM_LOG, tmp_path / "run.log")
     shutil.copy(runs["ac_q45"] / "trim_ac.data", tmp_path)
-    shutil.copy(runs["tran_q45_3p5us"] / "trim_tran.data", tmp_path)
+    with_node_b(runs["tran_q45_3p5us"] / "trim_tran.data", tmp_path / "trim_tran.data", "vc")
     return tmp_path
 
 
@@ -541,7 +551,7 @@ def test_command_refuses_figures_it_cannot_give(runs, result_files):
 
     # Take the 2 us run
     shutil.copy(runs["ac_q45"] / "trim_ac.data", result_files)
-    shutil.copy(runs["tran_q45_2us"] / "trim_tran.data", result_files)
+    with_node_b(runs["tran_q45_2us"] / "trim_tran.data", result_files / "trim_tran.data", "vc")
     code, _, err = sawband("measure", "trim", "--dir", str(result_files), "--kick", "100e-9")
     assert code != 0 and "short of the 3.5 us" in err
 
@@ -576,3 +586,50 @@ def test_headers_that_do_not_agree_fail(tmp_path):
     path.write_text(" frequency gcol fcol h h\n 1 0 0.5 1 0\n")
     with pytest.raises(resonance.ResonanceError, match="whole number"):
         resonance.read_tune(path)
+
+
+# Node B's common mode and the operating point at the trimmed codes
+@pytest.mark.spice
+def test_worst_common_mode_is_reported_in_both_orders(runs, tmp_path):
+    # vcb is given the differential trace, which rings down faster than the common mode of the pair deck
+    source = runs["pair_both"] / "trim_tran.data"
+    with_node_b(source, tmp_path / "trim_tran.data", "vd")
+    ac = runs["ac_q45"] / "trim_ac.data"
+    one = resonance.trim_figures(ac, tmp_path / "trim_tran.data", KICK, common=("vc", "vcb"))
+    other = resonance.trim_figures(ac, tmp_path / "trim_tran.data", KICK, common=("vcb", "vc"))
+    alone = resonance.trim_figures(ac, source, KICK)
+    slow = resonance.trim_figures(ac, tmp_path / "trim_tran.data", KICK, common=("vcb",))
+    assert one == other
+    assert one.cm_ring_ratio == max(alone.cm_ring_ratio, slow.cm_ring_ratio)
+    assert one.cm_decay_per_us == min(alone.cm_decay_per_us, slow.cm_decay_per_us)
+    assert slow.cm_ring_ratio != alone.cm_ring_ratio
+
+
+@pytest.mark.spice
+def test_ringing_before_the_kick_counts(runs):
+    # A trace that already swings before the kick reads at least its swing there against the kick's peak
+    time, vd, vc = resonance.read_trim_tran(runs["tran_q45_3p5us"] / "trim_tran.data")
+    quiet = resonance.ring_ratio(time, resonance.deviation(time, vc, KICK), KICK)
+    swinging = vc + 0.2 * np.max(np.abs(vc - vc[0])) * np.sin(2 * np.pi * 3e6 * time) * (time < KICK)
+    ratio = resonance.ring_ratio(time, resonance.deviation(time, swinging, KICK), KICK)
+    assert ratio > quiet
+    assert ratio > 0.05
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("name, value", [("final_cm_a_mv", "3.100000e+01"), ("final_vload_b_v", "9.000000e-02")])
+def test_trim_command_refuses_a_false_final_operating_point(result_files, name, value):
+    log = result_files / "run.log"
+    lines = [f"{name} = {value}" if line.startswith(name + " ") else line for line in log.read_text().splitlines()]
+    log.write_text("\n".join(lines) + "\n")
+    code, _, err = sawband("measure", "trim", "--dir", str(result_files), "--kick", "100e-9")
+    assert code != 0
+    assert "operating point" in err or "sits" in err
+
+
+@pytest.mark.spice
+def test_trim_command_refuses_a_log_without_the_final_operating_point(result_files):
+    shutil.copy(GOOD_LOG, result_files / "run.log")
+    code, _, err = sawband("measure", "trim", "--dir", str(result_files), "--kick", "100e-9")
+    assert code != 0
+    assert "final_" in err
