@@ -46,22 +46,22 @@ C {lab_pin.sym} -200 -370 0 0 {name=l31 lab=GND}
 C {capa.sym} -100 -400 0 0 {name=Cload_n value=0.25p}
 C {lab_pin.sym} -100 -430 0 0 {name=l32 lab=outn}
 C {lab_pin.sym} -100 -370 0 0 {name=l33 lab=GND}
-C {vcvs.sym} 0 -600 0 0 {name=Eg0 value=0}
+C {vcvs.sym} 0 -600 0 0 {name=Eg0 value="\{g0\}"}
 C {lab_pin.sym} 0 -630 0 0 {name=l34 lab=gcode[0]}
 C {lab_pin.sym} 0 -570 0 0 {name=l35 lab=GND}
 C {lab_pin.sym} -40 -620 0 0 {name=l36 lab=vdd}
 C {lab_pin.sym} -40 -580 0 0 {name=l37 lab=GND}
-C {vcvs.sym} 100 -600 0 0 {name=Eg1 value=0}
+C {vcvs.sym} 100 -600 0 0 {name=Eg1 value="\{g1\}"}
 C {lab_pin.sym} 100 -630 0 0 {name=l38 lab=gcode[1]}
 C {lab_pin.sym} 100 -570 0 0 {name=l39 lab=GND}
 C {lab_pin.sym} 60 -620 0 0 {name=l40 lab=vdd}
 C {lab_pin.sym} 60 -580 0 0 {name=l41 lab=GND}
-C {vcvs.sym} 200 -600 0 0 {name=Eg2 value=0}
+C {vcvs.sym} 200 -600 0 0 {name=Eg2 value="\{g2\}"}
 C {lab_pin.sym} 200 -630 0 0 {name=l42 lab=gcode[2]}
 C {lab_pin.sym} 200 -570 0 0 {name=l43 lab=GND}
 C {lab_pin.sym} 160 -620 0 0 {name=l44 lab=vdd}
 C {lab_pin.sym} 160 -580 0 0 {name=l45 lab=GND}
-C {vcvs.sym} 300 -600 0 0 {name=Eg3 value=0}
+C {vcvs.sym} 300 -600 0 0 {name=Eg3 value="\{g3\}"}
 C {lab_pin.sym} 300 -630 0 0 {name=l46 lab=gcode[3]}
 C {lab_pin.sym} 300 -570 0 0 {name=l47 lab=GND}
 C {lab_pin.sym} 260 -620 0 0 {name=l48 lab=vdd}
@@ -130,8 +130,8 @@ C {lab_pin.sym} 600 -430 0 0 {name=l96 lab=GND}
 C {lab_pin.sym} 600 -370 0 0 {name=l97 lab=outn}
 C {code_shown.sym} -600 900 0 0 {name=control only_toplevel=false
 value=".param vdd=1.8
-* at fast_cold the first Newton iteration fails at most codes; with the default gmin steps, ngspice's gmin
-* stepping drove the kit varactor's charge expression out of range at some codes (design review, issue 10)
+* where gmin stepping is still needed, finer steps keep it from driving the kit varactor's charge expression out of
+* range (design review J2)
 .option gmin=1e-15 gminfactor=1.1
 * nodesets near the operating point at any supply, so that the first Newton iteration converges
 .nodeset v(outp)=\{2*vdd/3\} v(outn)=\{2*vdd/3\} v(vcm)=\{2*vdd/3\} v(xdut.bp)=\{2*vdd/3\} v(xdut.bn)=\{2*vdd/3\}
@@ -141,9 +141,24 @@ value=".param vdd=1.8
 .nodeset v(xdut.xcma.dsense)=\{vdd-1.13\} v(xdut.xcmb.dsense)=\{vdd-1.13\} v(xdut.xcma.y)=\{vdd-0.835\} v(xdut.xcmb.y)=\{vdd-0.835\}
 .nodeset v(xdut.xcma.sref)=\{2*vdd/3-0.77\} v(xdut.xcmb.sref)=\{2*vdd/3-0.77\}
 .nodeset v(xdut.xcma.ssense)=\{2*vdd/3-0.77\} v(xdut.xcmb.ssense)=\{2*vdd/3-0.77\}
+* gcode is set by the parameters g0 to g3, so that the nodesets of the gyrators' switch nets follow it: at
+* fast_cold the first Newton iteration converges at a code only when those nets start at that code's levels
+.param g0=0 g1=0 g2=0 g3=0
+.nodeset v(xdut.xfwd.xswitch0.gb)=\{vdd*(1-g0)\} v(xdut.xfwd.vt0)=\{0.72*g0\} v(xdut.xfwd.vl0)=\{(vdd-1.13)*g0+vdd*(1-g0)\}
+.nodeset v(xdut.xfwd.xswitch1.gb)=\{vdd*(1-g1)\} v(xdut.xfwd.vt1)=\{0.72*g1\} v(xdut.xfwd.vl1)=\{(vdd-1.13)*g1+vdd*(1-g1)\}
+.nodeset v(xdut.xfwd.xswitch2.gb)=\{vdd*(1-g2)\} v(xdut.xfwd.vt2)=\{0.72*g2\} v(xdut.xfwd.vl2)=\{(vdd-1.13)*g2+vdd*(1-g2)\}
+.nodeset v(xdut.xfwd.xswitch3.gb)=\{vdd*(1-g3)\} v(xdut.xfwd.vt3)=\{0.72*g3\} v(xdut.xfwd.vl3)=\{(vdd-1.13)*g3+vdd*(1-g3)\}
+.nodeset v(xdut.xfb.xswitch0.gb)=\{vdd*(1-g0)\} v(xdut.xfb.vt0)=\{0.72*g0\} v(xdut.xfb.vl0)=\{(vdd-1.13)*g0+vdd*(1-g0)\}
+.nodeset v(xdut.xfb.xswitch1.gb)=\{vdd*(1-g1)\} v(xdut.xfb.vt1)=\{0.72*g1\} v(xdut.xfb.vl1)=\{(vdd-1.13)*g1+vdd*(1-g1)\}
+.nodeset v(xdut.xfb.xswitch2.gb)=\{vdd*(1-g2)\} v(xdut.xfb.vt2)=\{0.72*g2\} v(xdut.xfb.vl2)=\{(vdd-1.13)*g2+vdd*(1-g2)\}
+.nodeset v(xdut.xfb.xswitch3.gb)=\{vdd*(1-g3)\} v(xdut.xfb.vt3)=\{0.72*g3\} v(xdut.xfb.vl3)=\{(vdd-1.13)*g3+vdd*(1-g3)\}
+* the varactor wells start low at every fcode: from there the first Newton iteration converges at fast_cold
+.nodeset v(xdut.xbank.w0)=0 v(xdut.xbank.w1)=0 v(xdut.xbank.w2)=0 v(xdut.xbank.w3)=0 v(xdut.xbank.w4)=0 v(xdut.xbank.w5)=0
 .param pick_highest=0
 .csparam pick_highest=\{pick_highest\}
 .control
+set fi = 0
+set qi = 0
 set wr_singlescale
 set wr_vecnames
 * check the operating point: both common modes near vcm, both load gates away from the rails
@@ -178,13 +193,34 @@ let bit = floor($fi / 32) - 2 * floor($fi / 64)
 alter @ef5[gain] = $&bit
 set gi = 15
 let bit = floor($gi / 1) - 2 * floor($gi / 2)
-alter @eg0[gain] = $&bit
+alterparam g0 = $&bit
 let bit = floor($gi / 2) - 2 * floor($gi / 4)
-alter @eg1[gain] = $&bit
+alterparam g1 = $&bit
 let bit = floor($gi / 4) - 2 * floor($gi / 8)
-alter @eg2[gain] = $&bit
+alterparam g2 = $&bit
 let bit = floor($gi / 8) - 2 * floor($gi / 16)
-alter @eg3[gain] = $&bit
+alterparam g3 = $&bit
+reset
+let bit = floor($fi / 1) - 2 * floor($fi / 2)
+alter @ef0[gain] = $&bit
+let bit = floor($fi / 2) - 2 * floor($fi / 4)
+alter @ef1[gain] = $&bit
+let bit = floor($fi / 4) - 2 * floor($fi / 8)
+alter @ef2[gain] = $&bit
+let bit = floor($fi / 8) - 2 * floor($fi / 16)
+alter @ef3[gain] = $&bit
+let bit = floor($fi / 16) - 2 * floor($fi / 32)
+alter @ef4[gain] = $&bit
+let bit = floor($fi / 32) - 2 * floor($fi / 64)
+alter @ef5[gain] = $&bit
+let bit = floor($qi / 1) - 2 * floor($qi / 2)
+alter @eq0[gain] = $&bit
+let bit = floor($qi / 2) - 2 * floor($qi / 4)
+alter @eq1[gain] = $&bit
+let bit = floor($qi / 4) - 2 * floor($qi / 8)
+alter @eq2[gain] = $&bit
+let bit = floor($qi / 8) - 2 * floor($qi / 16)
+alter @eq3[gain] = $&bit
 * gcode 15: the sign of Im(H) at 25 MHz, against its sign well below resonance
 ac lin 1 25e6 25e6
 let up = imag(v(outp) - v(outn)) * $ksign
@@ -201,13 +237,34 @@ while $ghi - $glo > 1
 let mid = floor(($glo + $ghi) / 2)
 set gi = $&mid
 let bit = floor($gi / 1) - 2 * floor($gi / 2)
-alter @eg0[gain] = $&bit
+alterparam g0 = $&bit
 let bit = floor($gi / 2) - 2 * floor($gi / 4)
-alter @eg1[gain] = $&bit
+alterparam g1 = $&bit
 let bit = floor($gi / 4) - 2 * floor($gi / 8)
-alter @eg2[gain] = $&bit
+alterparam g2 = $&bit
 let bit = floor($gi / 8) - 2 * floor($gi / 16)
-alter @eg3[gain] = $&bit
+alterparam g3 = $&bit
+reset
+let bit = floor($fi / 1) - 2 * floor($fi / 2)
+alter @ef0[gain] = $&bit
+let bit = floor($fi / 2) - 2 * floor($fi / 4)
+alter @ef1[gain] = $&bit
+let bit = floor($fi / 4) - 2 * floor($fi / 8)
+alter @ef2[gain] = $&bit
+let bit = floor($fi / 8) - 2 * floor($fi / 16)
+alter @ef3[gain] = $&bit
+let bit = floor($fi / 16) - 2 * floor($fi / 32)
+alter @ef4[gain] = $&bit
+let bit = floor($fi / 32) - 2 * floor($fi / 64)
+alter @ef5[gain] = $&bit
+let bit = floor($qi / 1) - 2 * floor($qi / 2)
+alter @eq0[gain] = $&bit
+let bit = floor($qi / 2) - 2 * floor($qi / 4)
+alter @eq1[gain] = $&bit
+let bit = floor($qi / 4) - 2 * floor($qi / 8)
+alter @eq2[gain] = $&bit
+let bit = floor($qi / 8) - 2 * floor($qi / 16)
+alter @eq3[gain] = $&bit
 * gcode search: the sign of Im(H) at 25 MHz, against its sign well below resonance
 ac lin 1 25e6 25e6
 let up = imag(v(outp) - v(outn)) * $ksign
@@ -244,13 +301,34 @@ while $ghi - $glo > 1
 let mid = floor(($glo + $ghi) / 2)
 set gi = $&mid
 let bit = floor($gi / 1) - 2 * floor($gi / 2)
-alter @eg0[gain] = $&bit
+alterparam g0 = $&bit
 let bit = floor($gi / 2) - 2 * floor($gi / 4)
-alter @eg1[gain] = $&bit
+alterparam g1 = $&bit
 let bit = floor($gi / 4) - 2 * floor($gi / 8)
-alter @eg2[gain] = $&bit
+alterparam g2 = $&bit
 let bit = floor($gi / 8) - 2 * floor($gi / 16)
-alter @eg3[gain] = $&bit
+alterparam g3 = $&bit
+reset
+let bit = floor($fi / 1) - 2 * floor($fi / 2)
+alter @ef0[gain] = $&bit
+let bit = floor($fi / 2) - 2 * floor($fi / 4)
+alter @ef1[gain] = $&bit
+let bit = floor($fi / 4) - 2 * floor($fi / 8)
+alter @ef2[gain] = $&bit
+let bit = floor($fi / 8) - 2 * floor($fi / 16)
+alter @ef3[gain] = $&bit
+let bit = floor($fi / 16) - 2 * floor($fi / 32)
+alter @ef4[gain] = $&bit
+let bit = floor($fi / 32) - 2 * floor($fi / 64)
+alter @ef5[gain] = $&bit
+let bit = floor($qi / 1) - 2 * floor($qi / 2)
+alter @eq0[gain] = $&bit
+let bit = floor($qi / 2) - 2 * floor($qi / 4)
+alter @eq1[gain] = $&bit
+let bit = floor($qi / 4) - 2 * floor($qi / 8)
+alter @eq2[gain] = $&bit
+let bit = floor($qi / 8) - 2 * floor($qi / 16)
+alter @eq3[gain] = $&bit
 * highest gcode search: the sign of Im(H) at 25 MHz, against its sign well below resonance
 ac lin 1 25e6 25e6
 let up = imag(v(outp) - v(outn)) * $ksign
@@ -269,13 +347,34 @@ set gsel = $glo
 end
 set gi = $gsel
 let bit = floor($gi / 1) - 2 * floor($gi / 2)
-alter @eg0[gain] = $&bit
+alterparam g0 = $&bit
 let bit = floor($gi / 2) - 2 * floor($gi / 4)
-alter @eg1[gain] = $&bit
+alterparam g1 = $&bit
 let bit = floor($gi / 4) - 2 * floor($gi / 8)
-alter @eg2[gain] = $&bit
+alterparam g2 = $&bit
 let bit = floor($gi / 8) - 2 * floor($gi / 16)
-alter @eg3[gain] = $&bit
+alterparam g3 = $&bit
+reset
+let bit = floor($fi / 1) - 2 * floor($fi / 2)
+alter @ef0[gain] = $&bit
+let bit = floor($fi / 2) - 2 * floor($fi / 4)
+alter @ef1[gain] = $&bit
+let bit = floor($fi / 4) - 2 * floor($fi / 8)
+alter @ef2[gain] = $&bit
+let bit = floor($fi / 8) - 2 * floor($fi / 16)
+alter @ef3[gain] = $&bit
+let bit = floor($fi / 16) - 2 * floor($fi / 32)
+alter @ef4[gain] = $&bit
+let bit = floor($fi / 32) - 2 * floor($fi / 64)
+alter @ef5[gain] = $&bit
+let bit = floor($qi / 1) - 2 * floor($qi / 2)
+alter @eq0[gain] = $&bit
+let bit = floor($qi / 2) - 2 * floor($qi / 4)
+alter @eq1[gain] = $&bit
+let bit = floor($qi / 4) - 2 * floor($qi / 8)
+alter @eq2[gain] = $&bit
+let bit = floor($qi / 8) - 2 * floor($qi / 16)
+alter @eq3[gain] = $&bit
 * fcode: the largest at or above 25 MHz by bisection, then the nearer of it and the next
 set fi = 63
 let bit = floor($fi / 1) - 2 * floor($fi / 2)

@@ -544,3 +544,85 @@ figures of the last column are from the runs named there.
      - low
      - The bench's nodesets and checks are in the bench and in ``sawband.cmloop``.
      - Read.
+
+Resonator top and its benches
+-----------------------------
+
+The top schematic, its layout and the ``tune``, ``trim`` and ``supply`` benches were given, with the locked rows and
+the plan, to a reviewer who had no part in them. It ran ``trim`` at tt and fast_cold, ``tune`` at slow_hot and four
+mismatch samples of ``trim`` at tt, 1.62 V on the extracted top, and probe decks at tt and fast_cold. The first
+three rows below (J1 to J3) were found while the benches were written, before that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 32 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - J1
+     - At 1.62 V the nodesets of the cell benches (load gates at 0.65 V) are 0.16 V off, and every operating point
+       of the trim search fell back to gmin stepping, in which the kit varactor's charge expression overflows
+       (``log(cosh)`` of about 90 V across a varactor in an iterate). ngspice goes on and converges, but prints the
+       overflow as an error, and the sign-off voids the run: all 40 mismatch samples failed so on the schematic.
+     - high
+     - The nodesets follow the supply (load gates at vdd - 1.13 V, references at 2/3 vdd less a gate voltage), and
+       cover the loops' inner nets. The first Newton iteration then converges at tt, slow_hot and 1.62 V.
+     - The ``trim`` Monte Carlo of the sign-off run (no overflow in any sample).
+   * - J2
+     - At fast_cold the first Newton iteration fails at every ``gcode`` but 0, whatever the nodesets of the shared
+       nets; it converges only when the gyrator's switch nets are set to their code's own levels, which a sweep that
+       alters the code sources cannot do. With the default gmin steps, gmin stepping overflowed the varactor at 7
+       of 26 operating points of one trim run, and at 3 of 6 points near the trimmed codes.
+     - high
+     - ``.option gmin=1e-15 gminfactor=1.1`` (finer gmin steps): no overflow at 24 random code sets and the 6 near
+       the trimmed codes at fast_cold. This lowers the chance and does not remove it; a run that overflows is voided
+       and shows in the sign-off.
+     - The ``tune`` and ``trim`` runs at fast_cold in the sign-off.
+   * - J3
+     - ngspice's KLU solver ran the 3.6 us transient in 6 s against 78 s, but its iterations at the kick overflowed
+       the varactor, its first transient point failed at slow_hot, and it has no noise analysis.
+     - medium
+     - The benches keep ngspice's default solver. Its cost is in the CI times.
+     - The CI run's bench times.
+   * - J4
+     - With ``gmin`` 1e-15 alone the overflow stayed at fast_cold (22 of 26 points); the comment in the bench then
+       said the option prevented it. The figures with and without it agreed to 4 or 5 digits.
+     - high
+     - As J2, and the bench's comment says what the option does and does not do.
+     - As J2.
+   * - J5
+     - Only the first operating point was checked. At fast_cold, 1.98 V, after altering to 15/63/15, source stepping
+       converged to a false state (outp = outn = 1.83 V, B at 1 mV, a trim gate at the rail, 1.58 mA), where Im(H) at
+       2 MHz changed sign, so every later decision of the search would have been inverted without an error.
+     - high
+     - ``trim`` solves and prints the operating point again at the trimmed codes (``final_`` names), and
+       ``measure trim`` checks that set too. The supply-ramp recovery of G4 is not built: no false operating point
+       was met in the 40 samples of the sign-off run, with the new nodesets.
+     - ``tests/test_resonance.py`` (a false final operating point and a log without it fail); the sign-off run.
+   * - J6
+     - Node B's common mode was neither kicked nor observed, though R2 and G7 were about node B's loop.
+     - medium
+     - The transient writes node B's common mode too, and ``cm_ring_ratio`` is the worse of A and B. The bench can't
+       inject current into node B, which is not a pin; B is kicked through the gyrator by A's kick.
+     - ``tests/test_resonance.py`` (the worse of two traces, in both orders); the ``trim`` runs.
+   * - J7
+     - A common-mode oscillation of about 2 mV that runs before the kick would pass ``cm_ringing`` and ``tuned``,
+       because the baseline was taken over only 20 ns before the kick.
+     - medium
+     - The kick is at 0.5 us, and the largest deviation over the 0.4 us before it counts in the ring ratio.
+     - ``tests/test_resonance.py`` (a trace that swings before the kick reads above 0.05).
+   * - J8
+     - The 0.2 pC kick gave 159 mV of differential swing, past the slices' linear range; the envelope fell at
+       3.06/us at first against 2.52/us later, and the ring ratio read about 13 % low.
+     - low
+     - The kick is 0.04 pC each way (about 30 mV).
+     - The ``trim`` runs.
+   * - J9
+     - ``tuned`` does not hold Q to 45 or the ring ratio to 0.05, so a mismatch sample at Q 80 counts as tuned.
+     - low
+     - None: this is the specification's definition, and the rows ``q_step``, ``ringing`` and ``cm_ringing`` judge
+       those at the three corners. The README says so.
+     - Read.

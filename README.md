@@ -22,7 +22,7 @@ Q can be set apart from fc.
 | `cap_node_a` | `xschem/cap_node_a.sch` | `layout/cap_node_a.tcl` | drawn and laid out, passes DRC, LVS and extraction in `signoff` |
 | `varactor_bank` | `xschem/varactor_bank.sch` (generated), with `varactor_unit.sch` and `varactor_driver.sch` | `layout/varactor_bank.tcl` | drawn and laid out, passes LVS, extraction and the kit's KLayout DRC in `signoff`; Magic's DRC reports licon.16 on every varactor gate (see `signoff/pending`) |
 | `cmfb` | `xschem/cmfb.sch` | `layout/cmfb.tcl` | drawn and laid out, passes DRC, LVS and extraction in `signoff` |
-| the `resonator` top | | | not built yet (see `signoff/pending`) |
+| the `resonator` top | `xschem/resonator.sch` | `layout/resonator.tcl` | drawn and laid out, passes LVS, extraction and the kit's KLayout DRC in `signoff`; Magic's DRC reports licon.16 on the bank's varactor gates, as for the bank (see `signoff/pending`) |
 
 The sizes of every view come from `design/resonator.toml`, which holds a first cut until the sizing command is
 built. `sawband annotate` writes them into the schematics, and writes the gyrator's schematic whole from its slice
@@ -384,13 +384,15 @@ the block (`cells.spice` by default).
 Every bench first checks its operating point. The deck prints `vdd_v`, `vcm_v`, `cm_a_mv`, `cm_b_mv`,
 `vload_a_v`, `vload_b_v` and `idd_ua` into its log after its `op`, and the command fails when either common mode
 is more than 30 mV from `vcm` or either load gate lies within 0.1 V of a rail, as the common-mode loop benches do.
-The figures of a bench that fails this check would describe a circuit that the block cannot be.
+The figures of a bench that fails this check would describe a circuit that the block cannot be. The trim bench
+prints the same figures again under the names `final_vdd_v` and so on, after a fresh operating point at its trimmed
+codes, and `measure trim` checks that set too, since every code change solves a new operating point.
 
 | file | vectors |
 |---|---|
 | `tune.data` | `frequency`, `gcol`, `fcol` and `h`, one block a code pair, each block with its own header line (`set appendwrite`) |
 | `trim_ac.data` | `frequency` and `h` |
-| `trim_tran.data` | `time`, `vd` (v(outp) - v(outn)) and `vc` ((v(outp) + v(outn)) / 2) |
+| `trim_tran.data` | `time`, `vd` (v(outp) - v(outn)), `vc` ((v(outp) + v(outn)) / 2) and `vcb` ((v(bp) + v(bn)) / 2, node B's common mode) |
 
 ngspice 45 writes a complex vector as two columns, real and imaginary, and heads both with the vector's name.
 `gcol` and `fcol` must hold one whole number throughout their block. A code vector that is made from `frequency`
@@ -429,12 +431,15 @@ common-mode resonance as well.
 
 | figure | meaning |
 |---|---|
-| `ring_ratio`, `cm_ring_ratio` | largest deviation over the last 1 us of the run over the largest one after the kick, of `vd` and of `vc` |
-| `decay_per_us`, `cm_decay_per_us` | decay rate of the envelope of `vd` and of `vc` in 1/us, positive for a decaying one |
+| `ring_ratio`, `cm_ring_ratio` | largest deviation over the last 1 us of the run, or over the 0.4 us before the kick where that is larger, over the largest one after the kick, of `vd` and of the worse of `vc` and `vcb` |
+| `decay_per_us`, `cm_decay_per_us` | decay rate of the envelope of `vd` and of the slower of `vc` and `vcb` in 1/us, positive for a decaying one |
 | `tuned` | 1 where \|fc error\| is at most 0.5 %, Q is at least 30 and both envelopes decay (rate above 0 and ring ratio below 1), else 0 |
 
 The run must last at least 3.5 us after the kick. At Q 45 the envelope of a stable resonator falls to only 0.175
-of its peak in 2 us, so a shorter run would fail it.
+of its peak in 2 us, so a shorter run would fail it. The deviation before the kick counts in the ring ratio, so a
+loop that already oscillates at a low level before it is kicked reads that level as ringing. `tuned` follows the
+specification's wording: it does not hold Q to 45 or the ring ratio to 0.05, which the rows `q_step`, `ringing` and
+`cm_ringing` judge at the three corners.
 
 ### Supply tails
 
