@@ -572,15 +572,18 @@ three rows below (J1 to J3) were found while the benches were written, before th
        cover the loops' inner nets. The first Newton iteration then converges at tt, slow_hot and 1.62 V.
      - The ``trim`` Monte Carlo of the sign-off run (no overflow in any sample).
    * - J2
-     - At fast_cold the first Newton iteration fails at every ``gcode`` but 0, whatever the nodesets of the shared
-       nets; it converges only when the gyrator's switch nets are set to their code's own levels, which a sweep that
-       alters the code sources cannot do. With the default gmin steps, gmin stepping overflowed the varactor at 7
-       of 26 operating points of one trim run, and at 3 of 6 points near the trimmed codes.
+     - At fast_cold the first Newton iteration fails at every ``gcode`` but 0, and at every ``fcode`` change,
+       whatever the nodesets of the shared nets; each operating point then takes about 6.5 s of gmin stepping (the
+       ``tune`` run would take about an hour), and with the default gmin steps that stepping overflowed the varactor
+       at 7 of 26 operating points of one trim run. Newton converges at once when the gyrators' switch nets start at
+       their code's levels and the varactor wells start low.
      - high
-     - ``.option gmin=1e-15 gminfactor=1.1`` (finer gmin steps): no overflow at 24 random code sets and the 6 near
-       the trimmed codes at fast_cold. This lowers the chance and does not remove it; a run that overflows is voided
-       and shows in the sign-off.
-     - The ``tune`` and ``trim`` runs at fast_cold in the sign-off.
+     - ``gcode`` is set by the parameters ``g0`` to ``g3`` (``alterparam`` and ``reset``), and the switch nets'
+       nodesets follow them; the wells' nodesets are 0 at every code. ``fcode`` and ``qcode`` are still altered.
+       This departs from the issue's "alter on the code sources, never reset" for ``gcode``, which the sign-off
+       allows (a run keeps its mismatch across a reset). ``.option gmin=1e-15 gminfactor=1.1`` stays for any
+       point that still needs gmin stepping: no overflow at 24 random code sets and 6 near the trimmed codes.
+     - ``trim`` and ``tune`` at fast_cold (the z runs of ``doc/resonator.rst``), and the CI run.
    * - J3
      - ngspice's KLU solver ran the 3.6 us transient in 6 s against 78 s, but its iterations at the kick overflowed
        the varactor, its first transient point failed at slow_hot, and it has no noise analysis.
@@ -626,3 +629,47 @@ three rows below (J1 to J3) were found while the benches were written, before th
      - None: this is the specification's definition, and the rows ``q_step``, ``ringing`` and ``cm_ringing`` judge
        those at the three corners. The README says so.
      - Read.
+
+The reviewer also checked, and found sound, the sign reference (the phase of H at 2 MHz lay between -98 and -112
+degrees at every code tried at tt and fast_cold, with one sign change of Im(H) from 0.1 to 200 MHz), the Q that
+ngspice measures in the search against the post step's (31.157 and 31.156), the monotonic rise of Q with
+``qcode`` (28.6, 31.2 and 34.1 at ``qcode`` 2, 3 and 4 at tt) and the skip of ``tune`` (each set bit only adds
+capacitance; ``fcode`` was monotonic at every swept ``gcode`` at slow_hot).
+
+Runs that now cover the plan review's cases
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - ID
+     - run
+     - what it showed
+   * - R1, H1
+     - ``tune`` at slow_hot and fast_cold on the extracted top (``doc/resonator.rst``)
+     - the range reaches 33.25 MHz at slow_hot (32.4 needed for 8 % margin) and 16.23 MHz at fast_cold (18.5
+       needed), with the largest in-band step 0.24 and 0.33 %
+   * - R2
+     - ``trim`` at the three corners and its Monte Carlo, with node A's and node B's common mode after a kick
+     - both loops decay (0.83 to 0.91 per us for B), ``cm_ring_ratio`` 0.009 to 0.030
+   * - R3
+     - ``tests/test_resonance.py`` on RLC decks (Q 30 and 45, plain and inverting, stable and mirrored, 2 and 3.5 us)
+     - the sign from the unwrapped phase and the refusal of a 2 us run
+   * - R5, T2
+     - ``supply`` at the three corners: every tail's current and source voltage at the top codes
+     - slice tails 3.31 to 3.34 uA with their sources at 0.338 V or more; the crossing runs (ss, -40 C, 1.62 V)
+       are not run yet
+   * - R6
+     - ``trim.vn_nv`` at slow_hot, 20.2 nV/rtHz at the lowest ``gcode``
+     - the run with the highest ``gcode`` forced, against a hand sum, is not run yet
+   * - R8, T3
+     - one ``trim`` on the extracted top: 102 s with ngspice's default solver, of which the 3.6 us transient took
+       79 s; the CI run prints each bench's time
+     - the kicks are applied together and the envelopes taken from the difference and the sum
+       (``tests/test_resonance.py``, the pair decks)
+   * - H2
+     - ``trim`` at the three corners: Q at ``qcode`` 0 at the trimmed codes 24.4 (tt), 25.3 (slow_hot), 24.5
+       (fast_cold); the smallest ``qcode`` reaching 30 gave 31.2, 31.7 and 31.9
+     - no fixed loss is needed at node A at 25 MHz; Q at ``qcode`` 0 rises above 30 at high ``gcode`` (far from
+       25 MHz), which no row judges

@@ -366,6 +366,27 @@ two loops gives each probe its own name (`probe(drive, load, name="loop_b")` mak
 its own control lines and result file. A probe that is not being measured is a plain short. `sawband.loop.measure`
 runs a deck without a control block of its own and returns (freq, T) in one call.
 
+## Resonator top
+
+The top, `xschem/resonator.sch` and `layout/resonator.tcl`, joins the eight cells (its pins, design and figures are
+in `doc/resonator.rst`). The sign-off runs three benches on its extracted netlist at every corner:
+
+| bench | deck | what it prints |
+|---|---|---|
+| `tune` | `bench/tune.sch` | `fc_min_mhz`, `fc_max_mhz`, `step_max_pct` |
+| `trim` | `bench/trim.sch` | the trimmed codes, `vn_nv`, then `fc_error_pct`, `q`, `ring_ratio`, `cm_ring_ratio`, the decay rates and `tuned` |
+| `supply` | `bench/supply.sch` | `idd_ma` and each tail's current and source voltage |
+
+You run one while you work with
+
+    signoff sim signoff/resonator.toml trim --corner fast_cold --samples 0 --out build/study/trim_ff
+
+(`--out` keeps runs apart: two runs into one folder empty each other). One `trim` takes about 1.5 to 2 minutes on
+the extracted top, most of it the 4 us transient. `gcode` is set by the parameters `g0` to `g3` and a reset, so
+that the nodesets of the gyrators' switch nets follow the code; without them the first Newton iteration fails at
+fast_cold, and the gmin stepping that follows is slow and can drive the kit varactor's charge expression out of
+range, which ngspice prints as an error and the sign-off then voids the run.
+
 ## Resonator figures
 
 The tune and trim benches write their results with `wrdata`, under `set wr_singlescale` and `set wr_vecnames`, and
