@@ -661,8 +661,9 @@ Runs that now cover the plan review's cases
      - slice tails 3.31 to 3.34 uA with their sources at 0.338 V or more; the crossing runs (ss, -40 C, 1.62 V)
        are not run yet
    * - R6
-     - ``trim.vn_nv`` at slow_hot, 20.2 nV/rtHz at the lowest ``gcode``
-     - the run with the highest ``gcode`` forced, against a hand sum, is not run yet
+     - ``trim.vn_nv`` at slow_hot: 20.2 nV/rtHz at the lowest ``gcode`` (10), 21.55 with the highest that
+       reaches 25 MHz forced (12)
+     - the comparison with a hand sum of the device noise currents is not made yet
    * - R8, T3
      - one ``trim`` on the extracted top: 102 s with ngspice's default solver, of which the 3.6 us transient took
        79 s; the CI run prints each bench's time

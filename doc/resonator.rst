@@ -194,7 +194,9 @@ the negative-conductance tail 1.54 to 1.56 uA.
 What is not run
 ---------------
 
-* The noise figure at slow_hot with the highest ``gcode`` that reaches 25 MHz (``pick_highest``), against a hand
-  sum of the device noise currents (R6), was not run.
+* The noise at slow_hot with the highest ``gcode`` that reaches 25 MHz forced (``signoff sim ... trim --corner
+  slow_hot --samples 0 --at pick_highest=1`` at commit 0e4afc0) is 21.55 nV/rtHz at ``gcode`` 12, ``fcode`` 58,
+  ``qcode`` 3, against 20.20 at the lowest, ``gcode`` 10. The comparison with a hand sum of the device noise
+  currents (R6) was not made.
 * The crossings of the specification's ranges were not run (``release:study:crossings`` in ``signoff/pending``).
 * The tool's prediction (``fc_prediction``, ``q_prediction``) is not built.

@@ -396,19 +396,21 @@ def _vectors(header, path, line):
     return vectors
 
 
-def _real(vectors, name, where):
+def _vector(vectors, name, where):
     if name not in vectors:
         raise ResonanceError(f"{where}: no vector '{name}' (it holds {', '.join(vectors)})")
-    values = vectors[name]
+    return vectors[name]
+
+
+def _real(vectors, name, where):
+    values = _vector(vectors, name, where)
     if np.iscomplexobj(values):
         raise ResonanceError(f"{where}: '{name}' is complex, not real")
     return values
 
 
 def _complex(vectors, name, where):
-    if name not in vectors:
-        raise ResonanceError(f"{where}: no vector '{name}' (it holds {', '.join(vectors)})")
-    values = vectors[name]
+    values = _vector(vectors, name, where)
     if not np.iscomplexobj(values):
         raise ResonanceError(f"{where}: '{name}' is real, not the complex result of an AC run")
     return values
@@ -416,9 +418,7 @@ def _complex(vectors, name, where):
 
 def _code(vectors, name, where):
     """The whole number that a code column holds on every row; an AC run may write it as complex."""
-    if name not in vectors:
-        raise ResonanceError(f"{where}: no vector '{name}' (it holds {', '.join(vectors)})")
-    values = vectors[name]
+    values = _vector(vectors, name, where)
     if np.iscomplexobj(values):
         if np.any(values.imag != 0):
             raise ResonanceError(f"{where}: '{name}' has an imaginary part")
