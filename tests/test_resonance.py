@@ -13,10 +13,11 @@ from sawband import resonance, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
+FIXTURES = ROOT / "tests" / "fixtures"
 TWO_PI = 2 * math.pi
 KICK = 100e-9
-GOOD_LOG = CASES / "supply_example_run.log"
-TRIM_LOG = CASES / "trim_example_run.log"
+GOOD_LOG = FIXTURES / "supply_example_run.log"
+TRIM_LOG = FIXTURES / "trim_example_run.log"
 
 # Element values of the decks in tests/cases
 GM = 1e-3

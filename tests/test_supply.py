@@ -12,6 +12,7 @@ from sawband import cmloop, spice, supply
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
+FIXTURES = ROOT / "tests" / "fixtures"
 HIER = CASES / "supply_hand_hier.spice"
 FLAT = CASES / "supply_hand_flat.spice"
 
@@ -198,8 +199,8 @@ def test_reader_reads_the_example_bench():
     # A cut of the extracted top's supply run: the printed figures, and the input stage's pair fingers and tails.
     # ngspice writes a vector made from a node voltage as v(name), and one made from a difference bare. It
     # prints a negative value to 6 digits, so the two agree to 1e-5.
-    vectors = supply.read_raw(CASES / "supply_example_cut.raw")
-    printed = spice.results((CASES / "supply_example_run.log").read_text(), cmloop.PRINTED + ["idd_ma"])
+    vectors = supply.read_raw(FIXTURES / "supply_example_cut.raw")
+    printed = spice.results((FIXTURES / "supply_example_run.log").read_text(), cmloop.PRINTED + ["idd_ma"])
     print(f"{len(vectors)} vectors; printed {printed}")
     assert "v(vdd_v)" in vectors and "cm_a_mv" in vectors
     for name, value in printed.items():
@@ -282,7 +283,7 @@ def test_missing_log_fails(tmp_path):
 
 
 def test_example_log_passes():
-    printed = supply.operating_point(CASES / "supply_example_run.log")
+    printed = supply.operating_point(FIXTURES / "supply_example_run.log")
     assert printed["cm_a_mv"] == pytest.approx(-1.62103)
 
 
