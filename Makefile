@@ -17,12 +17,12 @@ TABLES      := build/tables/done
 
 export PDK
 
-.PHONY: all test env netlists decks layout tables signoff pytest cellbench check-pair check-gyrator annotate clean
+.PHONY: all test env netlists decks layout tables signoff convergence pytest cellbench check-pair check-gyrator annotate clean
 .DELETE_ON_ERROR:
 
 all: netlists decks layout tables signoff
 
-test: netlists decks layout tables pytest cellbench check-pair check-gyrator signoff
+test: netlists decks layout tables pytest cellbench check-pair check-gyrator signoff convergence
 
 env:
 	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set; point it at the folder that holds $(PDK)" >&2; exit 1; }
@@ -103,6 +103,10 @@ cellbench: netlists decks $(EXTRACTED)
 # The sign-off's fault runs the pair check, so it needs the tables and extracted netlists too
 signoff: netlists decks layout tables $(EXTRACTED)
 	signoff run $(SIGNOFF_CFG)
+
+# Every operating point of the sign-off's resonator benches must converge without gmin or source stepping
+convergence:
+	$(PYTHON) -m sawband convergence
 
 clean:
 	rm -rf build

@@ -121,27 +121,10 @@ value=".param vdd=1.8
 * where gmin stepping is still needed, finer steps keep it from driving the kit varactor's charge expression out of
 * range (design review J2)
 .option gmin=1e-15 gminfactor=1.1
-* nodesets near the operating point at any supply, so that the first Newton iteration converges
-.nodeset v(outp)=\{2*vdd/3\} v(outn)=\{2*vdd/3\} v(vcm)=\{2*vdd/3\} v(xdut.bp)=\{2*vdd/3\} v(xdut.bn)=\{2*vdd/3\}
-.nodeset v(xdut.vla)=\{vdd-1.13\} v(xdut.vlb)=\{vdd-1.13\} v(xdut.vtg)=0.72 v(xdut.vti)=0.77 v(xdut.qb)=0.59
-.nodeset v(xdut.xbias.pgate)=\{vdd-1.16\} v(xdut.xbias.xg)=\{2*vdd/3-0.77\} v(xdut.xbias.xi)=\{2*vdd/3-0.77\}
-.nodeset v(xdut.xcma.x)=1.12 v(xdut.xcmb.x)=1.12 v(xdut.xcma.sslow)=\{2*vdd/3-0.68\} v(xdut.xcmb.sslow)=\{2*vdd/3-0.68\}
-.nodeset v(xdut.xcma.dsense)=\{vdd-1.13\} v(xdut.xcmb.dsense)=\{vdd-1.13\} v(xdut.xcma.y)=\{vdd-0.835\} v(xdut.xcmb.y)=\{vdd-0.835\}
-.nodeset v(xdut.xcma.sref)=\{2*vdd/3-0.77\} v(xdut.xcmb.sref)=\{2*vdd/3-0.77\}
-.nodeset v(xdut.xcma.ssense)=\{2*vdd/3-0.77\} v(xdut.xcmb.ssense)=\{2*vdd/3-0.77\}
-* gcode is set by the parameters g0 to g3, so that the nodesets of the gyrators' switch nets follow it: at
-* fast_cold the first Newton iteration converges at a code only when those nets start at that code's levels
+* nodesets come from the sawband bench command, which solves the block's operating point from the tables at the run's
+* process, temperature and supply; gcode is set by the parameters g0 to g3, so that the nodesets of the
+* gyrators' switch nets follow the code
 .param g0=0 g1=0 g2=0 g3=0
-.nodeset v(xdut.xfwd.xswitch0.gb)=\{vdd*(1-g0)\} v(xdut.xfwd.vt0)=\{0.72*g0\} v(xdut.xfwd.vl0)=\{(vdd-1.13)*g0+vdd*(1-g0)\}
-.nodeset v(xdut.xfwd.xswitch1.gb)=\{vdd*(1-g1)\} v(xdut.xfwd.vt1)=\{0.72*g1\} v(xdut.xfwd.vl1)=\{(vdd-1.13)*g1+vdd*(1-g1)\}
-.nodeset v(xdut.xfwd.xswitch2.gb)=\{vdd*(1-g2)\} v(xdut.xfwd.vt2)=\{0.72*g2\} v(xdut.xfwd.vl2)=\{(vdd-1.13)*g2+vdd*(1-g2)\}
-.nodeset v(xdut.xfwd.xswitch3.gb)=\{vdd*(1-g3)\} v(xdut.xfwd.vt3)=\{0.72*g3\} v(xdut.xfwd.vl3)=\{(vdd-1.13)*g3+vdd*(1-g3)\}
-.nodeset v(xdut.xfb.xswitch0.gb)=\{vdd*(1-g0)\} v(xdut.xfb.vt0)=\{0.72*g0\} v(xdut.xfb.vl0)=\{(vdd-1.13)*g0+vdd*(1-g0)\}
-.nodeset v(xdut.xfb.xswitch1.gb)=\{vdd*(1-g1)\} v(xdut.xfb.vt1)=\{0.72*g1\} v(xdut.xfb.vl1)=\{(vdd-1.13)*g1+vdd*(1-g1)\}
-.nodeset v(xdut.xfb.xswitch2.gb)=\{vdd*(1-g2)\} v(xdut.xfb.vt2)=\{0.72*g2\} v(xdut.xfb.vl2)=\{(vdd-1.13)*g2+vdd*(1-g2)\}
-.nodeset v(xdut.xfb.xswitch3.gb)=\{vdd*(1-g3)\} v(xdut.xfb.vt3)=\{0.72*g3\} v(xdut.xfb.vl3)=\{(vdd-1.13)*g3+vdd*(1-g3)\}
-* the varactor wells start low at every fcode: from there the first Newton iteration converges at fast_cold
-.nodeset v(xdut.xbank.w0)=0 v(xdut.xbank.w1)=0 v(xdut.xbank.w2)=0 v(xdut.xbank.w3)=0 v(xdut.xbank.w4)=0 v(xdut.xbank.w5)=0
 .option savecurrents
 .control
 set fi = 0

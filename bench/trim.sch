@@ -133,32 +133,16 @@ value=".param vdd=1.8
 * where gmin stepping is still needed, finer steps keep it from driving the kit varactor's charge expression out of
 * range (design review J2)
 .option gmin=1e-15 gminfactor=1.1
-* nodesets near the operating point at any supply, so that the first Newton iteration converges
-.nodeset v(outp)=\{2*vdd/3\} v(outn)=\{2*vdd/3\} v(vcm)=\{2*vdd/3\} v(xdut.bp)=\{2*vdd/3\} v(xdut.bn)=\{2*vdd/3\}
-.nodeset v(xdut.vla)=\{vdd-1.13\} v(xdut.vlb)=\{vdd-1.13\} v(xdut.vtg)=0.72 v(xdut.vti)=0.77 v(xdut.qb)=0.59
-.nodeset v(xdut.xbias.pgate)=\{vdd-1.16\} v(xdut.xbias.xg)=\{2*vdd/3-0.77\} v(xdut.xbias.xi)=\{2*vdd/3-0.77\}
-.nodeset v(xdut.xcma.x)=1.12 v(xdut.xcmb.x)=1.12 v(xdut.xcma.sslow)=\{2*vdd/3-0.68\} v(xdut.xcmb.sslow)=\{2*vdd/3-0.68\}
-.nodeset v(xdut.xcma.dsense)=\{vdd-1.13\} v(xdut.xcmb.dsense)=\{vdd-1.13\} v(xdut.xcma.y)=\{vdd-0.835\} v(xdut.xcmb.y)=\{vdd-0.835\}
-.nodeset v(xdut.xcma.sref)=\{2*vdd/3-0.77\} v(xdut.xcmb.sref)=\{2*vdd/3-0.77\}
-.nodeset v(xdut.xcma.ssense)=\{2*vdd/3-0.77\} v(xdut.xcmb.ssense)=\{2*vdd/3-0.77\}
-* gcode is set by the parameters g0 to g3, so that the nodesets of the gyrators' switch nets follow it: at
-* fast_cold the first Newton iteration converges at a code only when those nets start at that code's levels
+* nodesets come from the sawband bench command, which solves the block's operating point from the tables at the run's
+* process, temperature and supply; gcode is set by the parameters g0 to g3, so that the nodesets of the
+* gyrators' switch nets follow the code
 .param g0=0 g1=0 g2=0 g3=0
-.nodeset v(xdut.xfwd.xswitch0.gb)=\{vdd*(1-g0)\} v(xdut.xfwd.vt0)=\{0.72*g0\} v(xdut.xfwd.vl0)=\{(vdd-1.13)*g0+vdd*(1-g0)\}
-.nodeset v(xdut.xfwd.xswitch1.gb)=\{vdd*(1-g1)\} v(xdut.xfwd.vt1)=\{0.72*g1\} v(xdut.xfwd.vl1)=\{(vdd-1.13)*g1+vdd*(1-g1)\}
-.nodeset v(xdut.xfwd.xswitch2.gb)=\{vdd*(1-g2)\} v(xdut.xfwd.vt2)=\{0.72*g2\} v(xdut.xfwd.vl2)=\{(vdd-1.13)*g2+vdd*(1-g2)\}
-.nodeset v(xdut.xfwd.xswitch3.gb)=\{vdd*(1-g3)\} v(xdut.xfwd.vt3)=\{0.72*g3\} v(xdut.xfwd.vl3)=\{(vdd-1.13)*g3+vdd*(1-g3)\}
-.nodeset v(xdut.xfb.xswitch0.gb)=\{vdd*(1-g0)\} v(xdut.xfb.vt0)=\{0.72*g0\} v(xdut.xfb.vl0)=\{(vdd-1.13)*g0+vdd*(1-g0)\}
-.nodeset v(xdut.xfb.xswitch1.gb)=\{vdd*(1-g1)\} v(xdut.xfb.vt1)=\{0.72*g1\} v(xdut.xfb.vl1)=\{(vdd-1.13)*g1+vdd*(1-g1)\}
-.nodeset v(xdut.xfb.xswitch2.gb)=\{vdd*(1-g2)\} v(xdut.xfb.vt2)=\{0.72*g2\} v(xdut.xfb.vl2)=\{(vdd-1.13)*g2+vdd*(1-g2)\}
-.nodeset v(xdut.xfb.xswitch3.gb)=\{vdd*(1-g3)\} v(xdut.xfb.vt3)=\{0.72*g3\} v(xdut.xfb.vl3)=\{(vdd-1.13)*g3+vdd*(1-g3)\}
-* the varactor wells start low at every fcode: from there the first Newton iteration converges at fast_cold
-.nodeset v(xdut.xbank.w0)=0 v(xdut.xbank.w1)=0 v(xdut.xbank.w2)=0 v(xdut.xbank.w3)=0 v(xdut.xbank.w4)=0 v(xdut.xbank.w5)=0
 .param pick_highest=0
 .csparam pick_highest=\{pick_highest\}
 .control
 set fi = 0
 set qi = 0
+set flips = 0
 set wr_singlescale
 set wr_vecnames
 * check the operating point: both common modes near vcm, both load gates away from the rails
@@ -221,9 +205,14 @@ let bit = floor($qi / 4) - 2 * floor($qi / 8)
 alter @eq2[gain] = $&bit
 let bit = floor($qi / 8) - 2 * floor($qi / 16)
 alter @eq3[gain] = $&bit
-* gcode 15: the sign of Im(H) at 25 MHz, against its sign well below resonance
-ac lin 1 25e6 25e6
-let up = imag(v(outp) - v(outn)) * $ksign
+* gcode 15: the sign of Im(H) at 25 MHz, against its sign well below resonance, which must not change at 2 MHz
+ac lin 3 2e6 25e6
+let hr = imag(v(outp) - v(outn))
+if hr[0] * $ksign < 0
+let nflips = $flips + 1
+set flips = $&nflips
+end
+let up = hr[2] * $ksign
 set above = 0
 if up >= 0
 set above = 1
@@ -265,9 +254,14 @@ let bit = floor($qi / 4) - 2 * floor($qi / 8)
 alter @eq2[gain] = $&bit
 let bit = floor($qi / 8) - 2 * floor($qi / 16)
 alter @eq3[gain] = $&bit
-* gcode search: the sign of Im(H) at 25 MHz, against its sign well below resonance
-ac lin 1 25e6 25e6
-let up = imag(v(outp) - v(outn)) * $ksign
+* gcode search: the sign of Im(H) at 25 MHz, against its sign well below resonance, which must not change at 2 MHz
+ac lin 3 2e6 25e6
+let hr = imag(v(outp) - v(outn))
+if hr[0] * $ksign < 0
+let nflips = $flips + 1
+set flips = $&nflips
+end
+let up = hr[2] * $ksign
 set above = 0
 if up >= 0
 set above = 1
@@ -329,9 +323,14 @@ let bit = floor($qi / 4) - 2 * floor($qi / 8)
 alter @eq2[gain] = $&bit
 let bit = floor($qi / 8) - 2 * floor($qi / 16)
 alter @eq3[gain] = $&bit
-* highest gcode search: the sign of Im(H) at 25 MHz, against its sign well below resonance
-ac lin 1 25e6 25e6
-let up = imag(v(outp) - v(outn)) * $ksign
+* highest gcode search: the sign of Im(H) at 25 MHz, against its sign well below resonance, which must not change at 2 MHz
+ac lin 3 2e6 25e6
+let hr = imag(v(outp) - v(outn))
+if hr[0] * $ksign < 0
+let nflips = $flips + 1
+set flips = $&nflips
+end
+let up = hr[2] * $ksign
 set above = 0
 if up >= 0
 set above = 1
@@ -389,9 +388,14 @@ let bit = floor($fi / 16) - 2 * floor($fi / 32)
 alter @ef4[gain] = $&bit
 let bit = floor($fi / 32) - 2 * floor($fi / 64)
 alter @ef5[gain] = $&bit
-* fcode 63: the sign of Im(H) at 25 MHz, against its sign well below resonance
-ac lin 1 25e6 25e6
-let up = imag(v(outp) - v(outn)) * $ksign
+* fcode 63: the sign of Im(H) at 25 MHz, against its sign well below resonance, which must not change at 2 MHz
+ac lin 3 2e6 25e6
+let hr = imag(v(outp) - v(outn))
+if hr[0] * $ksign < 0
+let nflips = $flips + 1
+set flips = $&nflips
+end
+let up = hr[2] * $ksign
 set above = 0
 if up >= 0
 set above = 1
@@ -416,9 +420,14 @@ let bit = floor($fi / 16) - 2 * floor($fi / 32)
 alter @ef4[gain] = $&bit
 let bit = floor($fi / 32) - 2 * floor($fi / 64)
 alter @ef5[gain] = $&bit
-* fcode search: the sign of Im(H) at 25 MHz, against its sign well below resonance
-ac lin 1 25e6 25e6
-let up = imag(v(outp) - v(outn)) * $ksign
+* fcode search: the sign of Im(H) at 25 MHz, against its sign well below resonance, which must not change at 2 MHz
+ac lin 3 2e6 25e6
+let hr = imag(v(outp) - v(outn))
+if hr[0] * $ksign < 0
+let nflips = $flips + 1
+set flips = $&nflips
+end
+let up = hr[2] * $ksign
 set above = 0
 if up >= 0
 set above = 1
@@ -446,11 +455,16 @@ alter @ef4[gain] = $&bit
 let bit = floor($fi / 32) - 2 * floor($fi / 64)
 alter @ef5[gain] = $&bit
 * fine centre frequency at the present codes, from the phase crossing; 1e9 where it lies outside 22 to 28 MHz
-ac lin 61 22e6 28e6
+ac lin 261 2e6 28e6
+let hr = imag(v(outp) - v(outn))
+if hr[0] * $ksign < 0
+let nflips = $flips + 1
+set flips = $&nflips
+end
 let hi = imag(v(outp) - v(outn))
 set fx = 1e9
-if hi[0] * hi[60] < 0
-meas ac fcross when hi=0 cross=1
+if hi[200] * hi[260] < 0
+meas ac fcross when hi=0 cross=1 from=22e6
 set fx = \\\"$&fcross\\\"
 end
 destroy
@@ -474,11 +488,16 @@ alter @ef4[gain] = $&bit
 let bit = floor($fi / 32) - 2 * floor($fi / 64)
 alter @ef5[gain] = $&bit
 * fine centre frequency at the present codes, from the phase crossing; 1e9 where it lies outside 22 to 28 MHz
-ac lin 61 22e6 28e6
+ac lin 261 2e6 28e6
+let hr = imag(v(outp) - v(outn))
+if hr[0] * $ksign < 0
+let nflips = $flips + 1
+set flips = $&nflips
+end
 let hi = imag(v(outp) - v(outn))
 set fx = 1e9
-if hi[0] * hi[60] < 0
-meas ac fcross when hi=0 cross=1
+if hi[200] * hi[260] < 0
+meas ac fcross when hi=0 cross=1 from=22e6
 set fx = \\\"$&fcross\\\"
 end
 destroy
@@ -513,17 +532,22 @@ alter @eq2[gain] = $&bit
 let bit = floor($qi / 8) - 2 * floor($qi / 16)
 alter @eq3[gain] = $&bit
 * Q at the present codes from the -3 dB bandwidth, its sign from the unwrapped phase; $settled is 1 where Q >= 30 or Q < 0
-ac lin 121 22e6 28e6
+ac lin 521 2e6 28e6
+let hr = imag(v(outp) - v(outn))
+if hr[0] * $ksign < 0
+let nflips = $flips + 1
+set flips = $&nflips
+end
 let h = v(outp) - v(outn)
 let hm = mag(h)
 let ph = cph(h)
-meas ac pk max hm
+meas ac pk max hm from=22e6 to=28e6
 let half = pk / sqrt(2)
 set qx = 0
-if hm[0] < half
-if hm[120] < half
-meas ac fl when hm=$&half rise=1
-meas ac fh when hm=$&half fall=1
+if hm[400] < half
+if hm[520] < half
+meas ac fl when hm=$&half rise=1 from=22e6
+meas ac fh when hm=$&half fall=1 from=22e6
 meas ac pl find ph at=$&fl
 meas ac phh find ph at=$&fh
 let qv = (fl + fh) / 2 / (fh - fl)
@@ -554,17 +578,22 @@ alter @eq2[gain] = $&bit
 let bit = floor($qi / 8) - 2 * floor($qi / 16)
 alter @eq3[gain] = $&bit
 * Q at the present codes from the -3 dB bandwidth, its sign from the unwrapped phase; $settled is 1 where Q >= 30 or Q < 0
-ac lin 121 22e6 28e6
+ac lin 521 2e6 28e6
+let hr = imag(v(outp) - v(outn))
+if hr[0] * $ksign < 0
+let nflips = $flips + 1
+set flips = $&nflips
+end
 let h = v(outp) - v(outn)
 let hm = mag(h)
 let ph = cph(h)
-meas ac pk max hm
+meas ac pk max hm from=22e6 to=28e6
 let half = pk / sqrt(2)
 set qx = 0
-if hm[0] < half
-if hm[120] < half
-meas ac fl when hm=$&half rise=1
-meas ac fh when hm=$&half fall=1
+if hm[400] < half
+if hm[520] < half
+meas ac fl when hm=$&half rise=1 from=22e6
+meas ac fh when hm=$&half fall=1 from=22e6
 meas ac pl find ph at=$&fl
 meas ac phh find ph at=$&fh
 let qv = (fl + fh) / 2 / (fh - fl)
@@ -599,17 +628,22 @@ alter @eq2[gain] = $&bit
 let bit = floor($qi / 8) - 2 * floor($qi / 16)
 alter @eq3[gain] = $&bit
 * Q at the present codes from the -3 dB bandwidth, its sign from the unwrapped phase; $settled is 1 where Q >= 30 or Q < 0
-ac lin 121 22e6 28e6
+ac lin 521 2e6 28e6
+let hr = imag(v(outp) - v(outn))
+if hr[0] * $ksign < 0
+let nflips = $flips + 1
+set flips = $&nflips
+end
 let h = v(outp) - v(outn)
 let hm = mag(h)
 let ph = cph(h)
-meas ac pk max hm
+meas ac pk max hm from=22e6 to=28e6
 let half = pk / sqrt(2)
 set qx = 0
-if hm[0] < half
-if hm[120] < half
-meas ac fl when hm=$&half rise=1
-meas ac fh when hm=$&half fall=1
+if hm[400] < half
+if hm[520] < half
+meas ac fl when hm=$&half rise=1 from=22e6
+meas ac fh when hm=$&half fall=1 from=22e6
 meas ac pl find ph at=$&fl
 meas ac phh find ph at=$&fh
 let qv = (fl + fh) / 2 / (fh - fl)
@@ -662,11 +696,16 @@ alter @ef4[gain] = $&bit
 let bit = floor($fi / 32) - 2 * floor($fi / 64)
 alter @ef5[gain] = $&bit
 * fine centre frequency at the present codes, from the phase crossing; 1e9 where it lies outside 22 to 28 MHz
-ac lin 61 22e6 28e6
+ac lin 261 2e6 28e6
+let hr = imag(v(outp) - v(outn))
+if hr[0] * $ksign < 0
+let nflips = $flips + 1
+set flips = $&nflips
+end
 let hi = imag(v(outp) - v(outn))
 set fx = 1e9
-if hi[0] * hi[60] < 0
-meas ac fcross when hi=0 cross=1
+if hi[200] * hi[260] < 0
+meas ac fcross when hi=0 cross=1 from=22e6
 set fx = \\\"$&fcross\\\"
 end
 destroy
@@ -690,11 +729,16 @@ alter @ef4[gain] = $&bit
 let bit = floor($fi / 32) - 2 * floor($fi / 64)
 alter @ef5[gain] = $&bit
 * fine centre frequency at the present codes, from the phase crossing; 1e9 where it lies outside 22 to 28 MHz
-ac lin 61 22e6 28e6
+ac lin 261 2e6 28e6
+let hr = imag(v(outp) - v(outn))
+if hr[0] * $ksign < 0
+let nflips = $flips + 1
+set flips = $&nflips
+end
 let hi = imag(v(outp) - v(outn))
 set fx = 1e9
-if hi[0] * hi[60] < 0
-meas ac fcross when hi=0 cross=1
+if hi[200] * hi[260] < 0
+meas ac fcross when hi=0 cross=1 from=22e6
 set fx = \\\"$&fcross\\\"
 end
 destroy
@@ -722,11 +766,16 @@ alter @ef4[gain] = $&bit
 let bit = floor($fi / 32) - 2 * floor($fi / 64)
 alter @ef5[gain] = $&bit
 * fine centre frequency at the present codes, from the phase crossing; 1e9 where it lies outside 22 to 28 MHz
-ac lin 61 22e6 28e6
+ac lin 261 2e6 28e6
+let hr = imag(v(outp) - v(outn))
+if hr[0] * $ksign < 0
+let nflips = $flips + 1
+set flips = $&nflips
+end
 let hi = imag(v(outp) - v(outn))
 set fx = 1e9
-if hi[0] * hi[60] < 0
-meas ac fcross when hi=0 cross=1
+if hi[200] * hi[260] < 0
+meas ac fcross when hi=0 cross=1 from=22e6
 set fx = \\\"$&fcross\\\"
 end
 destroy
@@ -755,6 +804,9 @@ let gcode = $gsel
 let fcode = $fsel
 let qcode = $qsel
 print gcode fcode qcode
+* operating points of the search whose Im(H) at 2 MHz has the other sign than the first
+let search_flips = $flips
+print search_flips
 * check the operating point again at the trimmed codes
 op
 let final_vdd_v = v(vdd)

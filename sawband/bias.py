@@ -96,7 +96,7 @@ def solve(tables, cell, vdd, ibias):
     legs = {"vcm": vdd / (ohms["top"] + ohms["bottom"])}
 
     # Solve each replica: the gate node feeds its own tail through the pair devices at vcm
-    nodes = {"vcm": vcm}
+    nodes = {"vcm": vcm, "pgate": vdd - vsg}
     for output, tag in (("vtail_gyrator", "gyrator"), ("vtail_input", "input")):
         def tail_node(gate):
             current = source(output, gate)
@@ -110,6 +110,7 @@ def solve(tables, cell, vdd, ibias):
 
         gate = solve_root(residual, 0.3, vcm - 0.05, output)
         nodes[output] = gate
+        nodes[f"replica_{tag}"] = tail_node(gate)[0]
         legs[output] = source(output, gate)
     nodes["qbias"] = solve_root(lambda v: total("qbias_diode", v, v) - source("qbias", v), 0.05, vdd - 0.05,
                                 "qbias")

@@ -6,7 +6,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import (cellbench, check, corners, design, netlist, pair, resonance, schematic, spice, supply, tables,
+from . import (bench, cellbench, check, corners, design, netlist, pair, resonance, schematic, spice, supply, tables,
                varactor)
 
 SCHEMATIC_CELLS = ("gm_slice", "gm_switch", "negative_conductance", "gm_input", "cap_node_b", "cap_node_a",
@@ -125,21 +125,25 @@ def _check(args):
 
 
 def _measure(args):
-    folder = resonance.bench_folder(args.dir)
-    if args.bench == "supply":
-        if args.kick is not None:
-            raise supply.SupplyError("supply takes no kick time")
-        figures = supply.measure(folder, args.log, args.netlist)
-    else:
-        supply.operating_point(folder / args.log)
-        # The trim bench checks its operating point again at the trimmed codes, and writes node B's common mode
-        common = ("vc",)
-        if args.bench == "trim":
-            supply.operating_point(folder / args.log, "final_")
-            common = ("vc", "vcb")
-        figures = resonance.measure(args.bench, folder, args.kick, common)
+    figures = bench.measure(args.bench, args.dir, args.kick, args.log, args.netlist)
     print(resonance.report(figures))
     return 0
+
+
+def _bench(args):
+    figures = bench.run(args.bench, args.kick, args.root)
+    print(resonance.report(figures))
+    return 0
+
+
+def _convergence(args):
+    rows = bench.convergence(args.dir)
+    for name, run, stepped in rows:
+        print(f"{name:8s} {run:32s} {stepped} stepped")
+    stepped = [row for row in rows if row[2]]
+    print(f"convergence: {'FAIL' if stepped else 'PASS'}, {len(stepped)} of {len(rows)} runs needed gmin or "
+          "source stepping")
+    return 1 if stepped else 0
 
 
 def main(argv=None):
@@ -156,13 +160,13 @@ def main(argv=None):
     sizes.add_argument("output", help="Tcl file to write")
     sizes.set_defaults(run=_layout_sizes)
 
-    bench = commands.add_parser("cellbench", help="run the cell benches on schematic and extracted netlists")
-    bench.add_argument("benches", nargs="*", help="benches to run (default: all)")
-    bench.add_argument("--root", default=".", help="project root")
-    bench.add_argument("--corner", action="append", help="corner to run (default: each bench's own)")
-    bench.add_argument("--table", help="write the tables to this reStructuredText file")
-    bench.add_argument("--jobs", type=int, default=1, help="benches run at once")
-    bench.set_defaults(run=_cellbench)
+    cell_bench = commands.add_parser("cellbench", help="run the cell benches on schematic and extracted netlists")
+    cell_bench.add_argument("benches", nargs="*", help="benches to run (default: all)")
+    cell_bench.add_argument("--root", default=".", help="project root")
+    cell_bench.add_argument("--corner", action="append", help="corner to run (default: each bench's own)")
+    cell_bench.add_argument("--table", help="write the tables to this reStructuredText file")
+    cell_bench.add_argument("--jobs", type=int, default=1, help="benches run at once")
+    cell_bench.set_defaults(run=_cellbench)
 
     sweep = commands.add_parser("tables", help="sweep the kit's devices and passives into tables")
     sweep.add_argument("--corner", action="append", help="corner to sweep (default: every locked corner)")
@@ -189,12 +193,22 @@ def main(argv=None):
     figures.add_argument("--netlist", default=supply.NETLIST, help="the supply bench's netlist of the block")
     figures.set_defaults(run=_measure)
 
+    run = commands.add_parser("bench", help="run a resonator bench at the sign-off's corner and print its figures")
+    run.add_argument("bench", choices=list(bench.BENCHES), help="bench to run")
+    run.add_argument("--kick", type=float, help="time of the trim bench's kick, in seconds")
+    run.add_argument("--root", default=".", help="project root")
+    run.set_defaults(run=_bench)
+
+    converge = commands.add_parser("convergence", help="count the stepped operating points of the sign-off's bench runs")
+    converge.add_argument("--dir", default="build/signoff/resonator/spec", help="the sign-off's spec folder")
+    converge.set_defaults(run=_convergence)
+
     args = parser.parse_args(argv)
     try:
         return args.run(args)
     except (design.DesignError, cellbench.BenchError, spice.SpiceError, corners.CornerError,
             tables.TableError, netlist.NetlistError, pair.PairError, check.CheckError,
-            varactor.VaractorError, resonance.ResonanceError, supply.SupplyError) as error:
+            varactor.VaractorError, resonance.ResonanceError, supply.SupplyError, bench.BenchError) as error:
         print(f"sawband: {error}", file=sys.stderr)
         return 2
 

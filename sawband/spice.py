@@ -7,6 +7,7 @@ import subprocess
 from pathlib import Path
 
 MODEL_LIB = "libs.tech/combined/sky130.lib.spice"
+INIT = ("set num_threads=1", "set ngbehavior=hsa", "set skywaterpdk")
 CORNERS = {"tt": "tt", "slow_hot": "ss", "fast_cold": "ff"}
 RESULT = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 ERRORS = re.compile(r"^(?:Error|ERROR)\b|\berror:|could not find a valid modelname|"
@@ -18,6 +19,11 @@ ERRORS = re.compile(r"^(?:Error|ERROR)\b|\berror:|could not find a valid modelna
 # this one message, and must check that the operating point they get is physical.
 VARACTOR_OVERFLOW = re.compile(r"^Error: [-+]?[\d.]+(?:[eE][-+]?\d+)? out of range for cosh\n\s*in line b\.\S+\.bcg[ \t]*$",
                                re.M)
+
+
+# ngspice's notes when Newton's method fails at an operating point and it falls back to a continuation
+STEPPING_START = re.compile(r"Starting (?:dynamic gmin|true gmin|spice3 gmin|source) stepping")
+STEPPING_END = re.compile(r"(?:stepping completed|[Ss]ource stepping failed)")
 
 
 class SpiceError(Exception):
@@ -39,18 +45,27 @@ def model_lib(process):
 
 
 def run(deck_text, folder, timeout=None, varactor_overflow=False):
-    """Run a deck in batch with one thread; return the stdout text.
+    """Run a deck in batch with one thread in a fresh folder; return the stdout text.
 
     Runs are bounded by the iteration limits of their decks; timeout (s) is only for callers that need one.
     With varactor_overflow, the kit varactor's overflow message is accepted and nothing else."""
-    if shutil.which("ngspice") is None:
-        raise SpiceError("ngspice is not on PATH")
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset skywaterpdk\n")
-    deck = folder / "deck.spice"
+    return run_in(deck_text, folder, "deck.spice", "ngspice.out", timeout=timeout,
+                  varactor_overflow=varactor_overflow)
+
+
+def run_in(deck_text, folder, deck_name, log_name, init=INIT, timeout=None, varactor_overflow=False):
+    """Run a deck in batch with one thread in a folder that keeps its other files; return the log text."""
+    if shutil.which("ngspice") is None:
+        raise SpiceError("ngspice is not on PATH")
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise SpiceError(f"no run folder {folder}")
+    (folder / ".spiceinit").write_text("".join(f"{line}\n" for line in init))
+    deck = folder / deck_name
     deck.write_text(deck_text)
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
@@ -58,7 +73,7 @@ def run(deck_text, folder, timeout=None, varactor_overflow=False):
     except subprocess.TimeoutExpired:
         raise SpiceError(f"ngspice timed out after {timeout} s in {folder}") from None
     output = done.stdout + done.stderr
-    (folder / "ngspice.out").write_text(output)
+    (folder / log_name).write_text(output)
     if done.returncode != 0:
         raise SpiceError(f"ngspice exited {done.returncode} in {folder}:\n{_tail(output)}")
     checked = VARACTOR_OVERFLOW.sub("", output) if varactor_overflow else output
@@ -66,6 +81,20 @@ def run(deck_text, folder, timeout=None, varactor_overflow=False):
     if error:
         raise SpiceError(f"ngspice reported '{error.group(0).strip()}' in {folder}:\n{_tail(output)}")
     return output
+
+
+def stepped_points(output):
+    """Operating points of an ngspice log that needed gmin or source stepping.
+
+    A point whose gmin stepping fails goes on to source stepping, which counts as the same point."""
+    count, stepping = 0, False
+    for line in output.splitlines():
+        if STEPPING_START.search(line):
+            count += not stepping
+            stepping = True
+        elif STEPPING_END.search(line):
+            stepping = False
+    return count
 
 
 def results(output, names):

@@ -634,3 +634,16 @@ def test_trim_command_refuses_a_log_without_the_final_operating_point(result_fil
     code, _, err = sawband("measure", "trim", "--dir", str(result_files), "--kick", "100e-9")
     assert code != 0
     assert "final_" in err
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("flips", ["1.0000000000e+00", None])
+def test_trim_command_refuses_a_search_through_a_false_operating_point(result_files, flips):
+    log = result_files / "run.log"
+    lines = [line for line in log.read_text().splitlines() if not line.startswith("search_flips ")]
+    if flips is not None:
+        lines.append(f"search_flips = {flips}")
+    log.write_text("\n".join(lines) + "\n")
+    code, _, err = sawband("measure", "trim", "--dir", str(result_files), "--kick", "100e-9")
+    assert code != 0
+    assert ("false operating point" if flips else "search_flips") in err
