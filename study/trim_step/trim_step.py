@@ -19,17 +19,18 @@ SCRATCH = ROOT / "build" / "scratch" / "trim_step"
 BENCH_DECK = ROOT / "build" / "bench" / "trim.spice"
 KICK = 5e-7
 STOP = 4.05e-6
-STEPS_NS = (1, 1.25, 1.5, 2, 2.5)
+STEPS_NS = (1, 1.1, 1.25, 1.5, 2, 2.5)
 CORES = (4, 5, 6, 7)
 MINUTES = 20
 
 # Trimmed codes (gcode, fcode, qcode) from earlier trim runs
 CODES = {"tt": (5, 1, 3), "slow_hot": (10, 15, 4), "fast_cold": (3, 24, 3)}
 
-# Extra conditions where KLU was seen to stop, run at the tt codes
+# Extra conditions, run at the tt codes: two where KLU was seen to stop, and the Monte Carlo supply
 EXTRA_CORNERS = {
     "ff_typical_high": {"process": "ff", "vdd": 1.8, "temp": 27, "res": "high", "cap": "high"},
     "ss_cold": {"process": "ss", "vdd": 1.62, "temp": -40},
+    "tt_low": {"process": "tt", "vdd": 1.62, "temp": 27},
 }
 
 SOLVERS = {"sparse": "", "klu": ".option klu", "klu_cshunt": ".option klu cshunt=1e-18"}
@@ -90,8 +91,12 @@ def control(step_ns, solver):
         "let h = v(outp) - v(outn)",
         "wrdata trim_ac.data h",
         "let hi = imag(h)",
+        "* a centre outside the sweep (the extra corners) takes the noise at 25 MHz",
+        "set fx = 25e6",
+        "if hi[0] * hi[200] < 0",
         "meas ac fc_trimmed when hi=0 cross=1",
         'set fx = "$&fc_trimmed"',
+        "end",
         "destroy",
         "* a 13-point response for the solver comparison",
         "ac lin 13 22e6 28e6",
@@ -208,79 +213,64 @@ def run_all(items, jobs):
 
 
 # Figures of one run
-def log_of(folder):
-    logs = sorted(folder.rglob("*.log"), key=lambda path: path.stat().st_size, reverse=True)
-    texts = [path.read_text(errors="replace") for path in logs]
-    for text in texts:
-        if "Total analysis time" in text or "Using " in text:
-            return text
-    return texts[0] if texts else ""
-
-
 def number(pattern, text):
     match = re.search(pattern, text, flags=re.M)
     return float(match.group(1)) if match else None
 
 
-def find(folder, name):
-    found = sorted(folder.rglob(name))
-    return found[0] if found else None
+def ring_down(tran):
+    """The four ring-down figures, as trim_figures takes them, for a run whose AC has no -3 dB band."""
+    time, vd, *traces = resonance.read_trim_tran(tran, ("vd", "vc", "vcb"))
+    if time[-1] - KICK < resonance.MIN_RUN * (1 - resonance.SLACK):
+        raise resonance.ResonanceError(f"the run ends {(time[-1] - KICK) * 1e6:.6g} us after the kick")
+    ratio, rate = resonance.envelope(time, vd, KICK)
+    rings = [resonance.envelope(time, trace, KICK) for trace in traces]
+    return {"ring_ratio": ratio, "cm_ring_ratio": max(ring[0] for ring in rings), "decay_per_us": rate,
+            "cm_decay_per_us": min(ring[1] for ring in rings)}
 
 
 def measure(item):
     corner, step_ns, solver = item
     name = bench_name(corner, step_ns, solver)
     folder = SCRATCH / "runs" / name
-    result = {"name": name, "corner": corner, "step": step_ns, "solver": solver, "error": None}
-    if not folder.is_dir():
-        result["error"] = "not run"
+    result = {"name": name, "corner": corner, "step": step_ns, "solver": solver, "error": None, "notes": []}
+    logs = sorted(folder.glob("spec/*/*/run.log"))
+    if not logs:
+        result["error"] = "no run log"
         return result
-    text = log_of(folder)
-    wall = number(r"^wall ([0-9.]+) s", (folder / "signoff_sim.out").read_text()) \
-        if (folder / "signoff_sim.out").is_file() else None
+    run = logs[0].parent
+    text = logs[0].read_text(errors="replace")
+    sim = folder / "signoff_sim.out"
     result.update(
-        wall_s=wall,
+        wall_s=number(r"^wall ([0-9.]+) s", sim.read_text()) if sim.is_file() else None,
         elapsed_s=number(r"Total elapsed time \(seconds\) = +([0-9.eE+-]+)", text),
         total_s=number(r"Total analysis time \(seconds\) = +([0-9.eE+-]+)", text),
         tran_s=number(r"Transient analysis time = +([0-9.eE+-]+)", text),
         points=number(r"Transient timepoints = +([0-9]+)", text),
-        rejected=number(r"Rejected timepoints = +([0-9]+)", text),
         vn_nv=number(r"^vn_nv = +([0-9.eE+-]+)", text),
         vn_switched_nv=number(r"^vn_switched_nv = +([0-9.eE+-]+)", text),
-        solver_used=re.findall(r"Using (KLU|SPARSE 1\.3) as Direct Linear Solver", text),
-        stops=[line.strip() for line in text.splitlines()
-               if re.search(r"[Tt]imestep too small|singular|Error", line)][:6],
+        klu_noise_refused="Noise simulation is not (yet) supported with 'option KLU'" in text,
+        op=supply.read_raw(run / "trim_op.raw") if (run / "trim_op.raw").is_file() else None,
+        ac13=resonance.read_wrdata(run / "step_ac13.data")["h"] if (run / "step_ac13.data").is_file() else None,
     )
 
-    # Ring-down figures, as the bench's post step takes them
-    tran = find(folder, "trim_tran.data")
-    ac = find(folder, "trim_ac.data")
+    # A transient that ngspice gave up on voids the run, however much of it was written
+    stop = re.search(r"TRAN: +Timestep too small; (.*)", text)
+    if stop or "tran simulation(s) aborted" in text:
+        result["error"] = "transient stopped: " + (stop.group(1).strip() if stop else "aborted")
+        return result
+
+    # Take the figures as the bench's post step does, or the ring-down alone where the AC has no band
     try:
-        if tran is None or ac is None:
-            raise resonance.ResonanceError("no trim_tran.data or trim_ac.data")
-        figures = resonance.trim_figures(ac, tran, KICK, common=("vc", "vcb")).figures()
-        result.update(figures)
+        figures = resonance.trim_figures(run / "trim_ac.data", run / "trim_tran.data", KICK, common=("vc", "vcb"))
+        result.update(figures.figures(), fc_mhz=figures.fc_hz / 1e6)
     except resonance.ResonanceError as error:
-        result["error"] = str(error)
-    if tran is not None:
-        result["op"] = operating_point(tran.parent)
-        result["ac13"] = ac13(tran.parent)
+        result["notes"].append(f"AC: {error}")
+        try:
+            result.update(ring_down(run / "trim_tran.data"))
+        except resonance.ResonanceError as error:
+            result["error"] = str(error)
     return result
-
-
-def operating_point(folder):
-    path = folder / "trim_op.raw"
-    if not path.is_file():
-        return None
-    return {name: value for name, value in supply.read_raw(path).items()}
-
-
-def ac13(folder):
-    path = folder / "step_ac13.data"
-    if not path.is_file():
-        return None
-    vectors = resonance.read_wrdata(path)
-    return vectors["h"]
 
 
 # Comparisons
@@ -290,9 +280,13 @@ def change(value, reference):
     return (value - reference) / abs(reference)
 
 
+def usable(*results):
+    return all(result and not result.get("error") and "decay_per_us" in result for result in results)
+
+
 def step_rule(result, reference):
     """Both decay rates within 2 % of the 1 ns run and neither ring ratio below it."""
-    if result.get("error") or reference.get("error"):
+    if not usable(result, reference):
         return False
     decays = all(abs(change(result[key], reference[key])) <= DECAY_TOLERANCE
                  for key in ("decay_per_us", "cm_decay_per_us"))
@@ -302,25 +296,44 @@ def step_rule(result, reference):
 
 def solver_rule(result, reference):
     """Every figure within 1 % of the default solver's at the same step."""
-    if result.get("error") or reference.get("error"):
+    if not usable(result, reference):
         return False
     return all(abs(change(result[key], reference[key])) <= KLU_TOLERANCE for key in FIGURES)
 
 
 def op_difference(result, reference):
-    """Largest difference of any node voltage and of the supply current between two operating points."""
-    if not result.get("op") or not reference.get("op"):
+    """Largest difference of any node voltage between two operating points, and the change of the supply current."""
+    if result.get("op") is None or reference.get("op") is None:
         return None, None
     nodes = [name for name in reference["op"] if name.startswith("v(") and name in result["op"]]
     volts = max(abs(result["op"][name] - reference["op"][name]) for name in nodes)
-    current = change(result["op"].get("i(vdd)"), reference["op"].get("i(vdd)"))
-    return volts, current
+    return volts, change(result["op"].get("i(vdd)"), reference["op"].get("i(vdd)"))
 
 
 def ac_difference(result, reference):
     if result.get("ac13") is None or reference.get("ac13") is None:
         return None
     return float(np.max(np.abs(result["ac13"] - reference["ac13"]) / np.abs(reference["ac13"])))
+
+
+def pick(results, corner, step_ns, solver):
+    return next((r for r in results if r["corner"] == corner and r["step"] == step_ns and r["solver"] == solver),
+                None)
+
+
+def verdict(result, results):
+    reference = pick(results, result["corner"], 1, "sparse")
+    if result.get("error"):
+        return "fails: " + result["error"]
+    if not usable(reference):
+        return "no 1 ns reference"
+    parts = []
+    if result["solver"] != "sparse":
+        same = pick(results, result["corner"], result["step"], "sparse")
+        parts.append("within 1 % of Sparse" if solver_rule(result, same) else "not within 1 % of Sparse")
+    if result["step"] != 1:
+        parts.append("step rule " + ("met" if step_rule(result, reference) else "not met"))
+    return ", ".join(parts) or "reference"
 
 
 # Report
@@ -332,75 +345,68 @@ def percent(value):
     return "-" if value is None else f"{100 * value:+.2f} %"
 
 
+def seconds(value):
+    return "-" if value is None else f"{value:.1f}"
+
+
 def table(results, corner):
-    rows = [r for r in results if r["corner"] == corner]
-    reference = next(r for r in rows if r["step"] == 1 and r["solver"] == "sparse")
+    reference = pick(results, corner, 1, "sparse") or {}
     lines = ["| step | solver | decay_per_us | change | cm_decay_per_us | change | ring_ratio | change | "
-             "cm_ring_ratio | change | vn_nv | transient | total | elapsed | wall | rule |",
-             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
-    for result in rows:
-        if result.get("error"):
-            verdict = f"fails: {result['error']}"
-        elif result["solver"] == "sparse":
-            verdict = "reference" if result["step"] == 1 else ("met" if step_rule(result, reference) else "not met")
-        else:
-            same = next(r for r in rows if r["step"] == result["step"] and r["solver"] == "sparse")
-            parts = ["within 1 %" if solver_rule(result, same) else "not within 1 %"]
-            if result["step"] != 1:
-                parts.append("step rule " + ("met" if step_rule(result, reference) else "not met"))
-            verdict = ", ".join(parts)
+             "cm_ring_ratio | change | transient (s) | total (s) | elapsed (s) | wall (s) | rule |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for result in (r for r in results if r["corner"] == corner):
         figures = []
         for key in FIGURES:
             figures += [cell(result.get(key)), percent(change(result.get(key), reference.get(key)))]
-        vn = result.get("vn_nv") if result.get("vn_nv") is not None else result.get("vn_switched_nv")
         lines.append(f"| {result['step']:g} ns | {result['solver']} | " + " | ".join(figures) +
-                     f" | {cell(vn)} | {cell(result.get('tran_s'), 3)} s | {cell(result.get('total_s'), 3)} s | "
-                     f"{cell(result.get('elapsed_s'), 3)} s | {cell(result.get('wall_s'), 3)} s | {verdict} |")
+                     f" | {seconds(result.get('tran_s'))} | {seconds(result.get('total_s'))} | "
+                     f"{seconds(result.get('elapsed_s'))} | {seconds(result.get('wall_s'))} | "
+                     f"{verdict(result, results)} |")
     return "\n".join(lines)
 
 
 def solver_table(results):
-    lines = ["| corner | step | solver | solver used | op: largest node difference | op: idd change | "
-             "13-point ac: largest change | vn under KLU | vn after switch to Sparse | change against Sparse |",
-             "|---|---|---|---|---|---|---|---|---|---|"]
+    lines = ["| corner | solver | op: largest node difference | op: idd change | 13-point ac: largest change | "
+             "fc | vn under KLU | vn after option sparse | change |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for result in results:
-        if result["solver"] == "sparse":
+        if result["solver"] == "sparse" or result["step"] != 1:
             continue
-        reference = next(r for r in results if r["corner"] == result["corner"] and r["step"] == result["step"]
-                         and r["solver"] == "sparse")
+        reference = pick(results, result["corner"], 1, "sparse")
         volts, current = op_difference(result, reference)
-        used = "then ".join(dict.fromkeys(result.get("solver_used") or ["-"]))
-        lines.append(f"| {result['corner']} | {result['step']:g} ns | {result['solver']} | {used} | "
-                     f"{'-' if volts is None else f'{volts * 1e6:.3g} uV'} | {percent(current)} | "
-                     f"{percent(ac_difference(result, reference))} | {cell(result.get('vn_nv'))} | "
+        vn = "refused" if result.get("klu_noise_refused") else cell(result.get("vn_nv"))
+        fc = "-" if result.get("fc_mhz") is None else (f"{result['fc_mhz']:.4f} MHz against "
+                                                        f"{cell(reference.get('fc_mhz'), 7)}")
+        lines.append(f"| {result['corner']} | {result['solver']} | "
+                     f"{'-' if volts is None else f'{volts * 1e9:.2g} nV'} | {percent(current)} | "
+                     f"{percent(ac_difference(result, reference))} | {fc} | {vn} | "
                      f"{cell(result.get('vn_switched_nv'))} | "
                      f"{percent(change(result.get('vn_switched_nv'), reference.get('vn_nv')))} |")
     return "\n".join(lines)
 
 
 def report(results):
-    corners = list(CODES) + list(EXTRA_CORNERS)
-    for corner in corners:
+    for corner in list(CODES) + list(EXTRA_CORNERS):
         print(f"\n### {corner}\n")
         print(table(results, corner))
-    print("\n### Solver checks\n")
+    print("\n### Solver checks at 1 ns\n")
     print(solver_table(results))
-    print("\n### Stops and errors\n")
+    print("\n### Notes\n")
     for result in results:
-        if result.get("error") or result.get("stops"):
-            print(f"- {result['name']}: {result.get('error') or ''} {'; '.join(result.get('stops') or [])}")
+        for note in result["notes"]:
+            print(f"- {result['name']}: {note}")
 
     # Largest step that meets the rule at the three corners
-    passing = []
-    for step_ns in STEPS_NS[1:]:
-        verdicts = []
-        for corner in CODES:
-            rows = [r for r in results if r["corner"] == corner and r["solver"] == "sparse"]
-            reference = next(r for r in rows if r["step"] == 1)
-            verdicts.append(step_rule(next(r for r in rows if r["step"] == step_ns), reference))
-        if all(verdicts):
-            passing.append(step_ns)
-    print(f"\nsteps that meet the rule at every corner: {', '.join(f'{s:g} ns' for s in passing) or 'none'}")
+    passing = [step_ns for step_ns in STEPS_NS[1:]
+               if all(step_rule(pick(results, corner, step_ns, "sparse"), pick(results, corner, 1, "sparse"))
+                      for corner in CODES)]
+    print(f"\nsteps that meet the step rule at {', '.join(CODES)}: "
+          f"{', '.join(f'{step:g} ns' for step in passing) or 'none'}")
+    for solver in SOLVERS:
+        if solver != "sparse":
+            meets = all(solver_rule(pick(results, corner, 1, solver), pick(results, corner, 1, "sparse"))
+                        for corner in CODES)
+            print(f"{solver} at 1 ns within 1 % of Sparse at {', '.join(CODES)}: {'yes' if meets else 'no'}")
 
 
 def main():
@@ -421,8 +427,7 @@ def main():
         wanted.sort(key=lambda item: item[1])
         print(f"running {len(wanted)} benches, {args.jobs} at once", flush=True)
         run_all(wanted, min(args.jobs, len(CORES)))
-    results = [measure(item) for item in items]
-    report(results)
+    report([measure(item) for item in items])
 
 
 if __name__ == "__main__":
