@@ -183,10 +183,10 @@ def write_inputs():
 
 
 # Runs
-def run_one(item, cores):
+def run_one(item, cores, runs_dir):
     corner, step_ns, solver = item
     name = bench_name(corner, step_ns, solver)
-    out = SCRATCH / "runs" / name
+    out = runs_dir / name
     shutil.rmtree(out, ignore_errors=True)
     core = cores.get()
     try:
@@ -204,12 +204,12 @@ def run_one(item, cores):
     print(f"done {name}: exit {result.returncode}, {wall:.0f} s", flush=True)
 
 
-def run_all(items, jobs):
+def run_all(items, jobs, runs_dir):
     cores = queue.Queue()
     for core in CORES[:jobs]:
         cores.put(core)
     with ThreadPoolExecutor(jobs) as pool:
-        list(pool.map(lambda item: run_one(item, cores), items))
+        list(pool.map(lambda item: run_one(item, cores, runs_dir), items))
 
 
 # Figures of one run
@@ -229,10 +229,12 @@ def ring_down(tran):
             "cm_decay_per_us": min(ring[1] for ring in rings)}
 
 
-def measure(item):
+def measure(item, runs_dir):
     corner, step_ns, solver = item
     name = bench_name(corner, step_ns, solver)
-    folder = SCRATCH / "runs" / name
+    folder = runs_dir / name
+    if not folder.is_dir():
+        return None
     result = {"name": name, "corner": corner, "step": step_ns, "solver": solver, "error": None, "notes": []}
     logs = sorted(folder.glob("spec/*/*/run.log"))
     if not logs:
@@ -372,7 +374,7 @@ def solver_table(results):
     for result in results:
         if result["solver"] == "sparse" or result["step"] != 1:
             continue
-        reference = pick(results, result["corner"], 1, "sparse")
+        reference = pick(results, result["corner"], 1, "sparse") or {}
         volts, current = op_difference(result, reference)
         vn = "refused" if result.get("klu_noise_refused") else cell(result.get("vn_nv"))
         fc = "-" if result.get("fc_mhz") is None else (f"{result['fc_mhz']:.4f} MHz against "
@@ -386,7 +388,8 @@ def solver_table(results):
 
 
 def report(results):
-    for corner in list(CODES) + list(EXTRA_CORNERS):
+    corners = [name for name in list(CODES) + list(EXTRA_CORNERS) if any(r["corner"] == name for r in results)]
+    for corner in corners:
         print(f"\n### {corner}\n")
         print(table(results, corner))
     print("\n### Solver checks at 1 ns\n")
@@ -414,20 +417,22 @@ def main():
     parser.add_argument("--measure-only", action="store_true", help="read the run folders without running")
     parser.add_argument("--only", action="append", help="run only the benches whose name holds this text")
     parser.add_argument("--jobs", type=int, default=len(CORES), help="runs at once, one core each")
+    parser.add_argument("--runs", default="runs", help="folder of the run folders, under the scratch folder")
     args = parser.parse_args()
     if not BENCH_DECK.is_file():
         raise SystemExit(f"no {BENCH_DECK}; build it with 'make decks' first")
 
     write_inputs()
     items = runs()
+    runs_dir = SCRATCH / args.runs
     if not args.measure_only:
         wanted = [item for item in items if not args.only or any(text in bench_name(*item) for text in args.only)]
 
         # Start the finest steps first, which take longest
         wanted.sort(key=lambda item: item[1])
         print(f"running {len(wanted)} benches, {args.jobs} at once", flush=True)
-        run_all(wanted, min(args.jobs, len(CORES)))
-    report([measure(item) for item in items])
+        run_all(wanted, min(args.jobs, len(CORES)), runs_dir)
+    report([result for result in (measure(item, runs_dir) for item in items) if result])
 
 
 if __name__ == "__main__":
