@@ -194,6 +194,7 @@ def run_one(item, cores, runs_dir):
         begin = time.monotonic()
         command = ["taskset", "-c", str(core), "signoff", "sim", str(SCRATCH / "trim_step.toml"), name,
                    "--corner", corner, "--samples", "0", "--out", str(out)]
+        # Every KLU run exits 1, because ngspice refuses its noise line; its files are read all the same
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         wall = time.monotonic() - begin
     finally:
@@ -332,7 +333,10 @@ def verdict(result, results):
     parts = []
     if result["solver"] != "sparse":
         same = pick(results, result["corner"], result["step"], "sparse")
-        parts.append("within 1 % of Sparse" if solver_rule(result, same) else "not within 1 % of Sparse")
+        if not same:
+            parts.append("no Sparse run at this step")
+        else:
+            parts.append("within 1 % of Sparse" if solver_rule(result, same) else "not within 1 % of Sparse")
     if result["step"] != 1:
         parts.append("step rule " + ("met" if step_rule(result, reference) else "not met"))
     return ", ".join(parts) or "reference"
@@ -377,8 +381,9 @@ def solver_table(results):
         reference = pick(results, result["corner"], 1, "sparse") or {}
         volts, current = op_difference(result, reference)
         vn = "refused" if result.get("klu_noise_refused") else cell(result.get("vn_nv"))
-        fc = "-" if result.get("fc_mhz") is None else (f"{result['fc_mhz']:.4f} MHz against "
-                                                        f"{cell(reference.get('fc_mhz'), 7)}")
+        fc = "-"
+        if result.get("fc_mhz") is not None and reference.get("fc_mhz") is not None:
+            fc = f"{result['fc_mhz']:.4f} against {reference['fc_mhz']:.4f} MHz"
         lines.append(f"| {result['corner']} | {result['solver']} | "
                      f"{'-' if volts is None else f'{volts * 1e9:.2g} nV'} | {percent(current)} | "
                      f"{percent(ac_difference(result, reference))} | {fc} | {vn} | "
@@ -413,7 +418,7 @@ def report(results):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Trim bench transient step and solver study")
     parser.add_argument("--measure-only", action="store_true", help="read the run folders without running")
     parser.add_argument("--only", action="append", help="run only the benches whose name holds this text")
     parser.add_argument("--jobs", type=int, default=len(CORES), help="runs at once, one core each")
