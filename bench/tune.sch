@@ -121,6 +121,9 @@ value=".param vdd=1.8
 * where gmin stepping is still needed, finer steps keep it from driving the kit varactor's charge expression out of
 * range (design review J2)
 .option gmin=1e-15 gminfactor=1.1
+* KLU factors the matrix several times faster than Sparse 1.3 and gives the same figures (the trim step and
+* solver study); the bench command reruns the deck with Sparse where a KLU transient stops
+.option klu
 * nodesets come from the sawband bench command, which solves the block's operating point from the tables at the run's
 * process, temperature and supply; gcode is set by the parameters g0 to g3, so that the nodesets of the
 * gyrators' switch nets follow the code

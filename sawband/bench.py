@@ -20,6 +20,8 @@ PRINTED = {"tune": tuple(cmloop.PRINTED),
            "trim": (*cmloop.PRINTED, "gcode", "fcode", "qcode", "search_flips",
                     *(f"final_{name}" for name in cmloop.PRINTED), "vn_nv"),
            "supply": (*cmloop.PRINTED, "idd_ma")}
+KLU = re.compile(r"^\.option klu\s*$", re.M | re.I)
+KLU_LOG = "run_klu.log"
 IGNORED = re.compile(r"Nodeset on non-existent node - \S+")
 NET_PATH = re.compile(rf"\b{TOP}\.([A-Za-z_][\w\[\]]*(?:\.[A-Za-z_][\w\[\]]*)*)")
 
@@ -182,6 +184,20 @@ def measure(name, folder=None, kick=None, log=LOG, netlist_name=supply.NETLIST):
     return resonance.measure(name, folder, kick, common)
 
 
+def execute(text, folder):
+    """Run a bench deck in its folder; return the log text and 1 where it had to run again on Sparse 1.3."""
+    try:
+        return spice.run_in(text, folder, DECK, LOG, init=INIT), 0
+    except spice.SpiceError as error:
+        # Rerun on Sparse 1.3 where a KLU transient stops; the stopped run's log stays beside the new one
+        if "Timestep too small" not in str(error) or not KLU.search(text):
+            raise
+    print(f"bench: the KLU transient stopped, so the deck runs again on Sparse 1.3 ({KLU_LOG} keeps the log)",
+          flush=True)
+    (Path(folder) / LOG).replace(Path(folder) / KLU_LOG)
+    return spice.run_in(KLU.sub("", text), folder, DECK, LOG, init=INIT), 1
+
+
 def run(name, kick=None, root=".", environment=None):
     """Write, run and measure a bench at the sign-off's corner; return its figures."""
     if name not in BENCHES:
@@ -206,13 +222,17 @@ def run(name, kick=None, root=".", environment=None):
     print(f"bench: {name} at {where['corner'] or where['process']}, nodesets from the {table_set.corner} tables",
           flush=True)
     start = time.monotonic()
-    output = spice.run_in(text, where["folder"], DECK, LOG, init=INIT)
+    output, rerun = execute(text, where["folder"])
     seconds = time.monotonic() - start
     if IGNORED.search(output):
         raise BenchError(f"ngspice ignored a nodeset: {IGNORED.search(output).group(0)}")
     printed = spice.results(output, PRINTED[name])
     figures = measure(name, where["folder"], kick, netlist_name=where["netlist"])
-    return {"stepped_ops": spice.stepped_points(output), "ngspice_s": seconds, **printed, **figures}
+    stepped = spice.stepped_points(output)
+    if rerun:
+        stepped += spice.stepped_points((where["folder"] / KLU_LOG).read_text(errors="replace"))
+    return {"stepped_ops": stepped, "sparse_rerun": rerun, "ngspice_s": seconds, **printed,
+            **figures}
 
 
 def convergence(folder, benches=BENCHES):
@@ -229,5 +249,7 @@ def convergence(folder, benches=BENCHES):
             log = run / LOG
             if not log.is_file():
                 raise BenchError(f"{run} has no {LOG}")
-            rows.append((name, run.name, spice.stepped_points(log.read_text(errors="replace"))))
+            # Count a stopped KLU run's points too
+            logs = [log] + [path for path in (run / KLU_LOG,) if path.is_file()]
+            rows.append((name, run.name, sum(spice.stepped_points(path.read_text(errors="replace")) for path in logs)))
     return rows

@@ -283,3 +283,49 @@ def test_convergence_fails_a_missing_bench_or_log(tmp_path):
         bench.convergence(folder)
     code, _, err = sawband("convergence", "--dir", str(tmp_path / "nothing"))
     assert code == 2 and "no runs of tune" in err
+
+
+# KLU stops
+def fake_runs(monkeypatch, failures):
+    """Replace ngspice by a stand-in that fails with each message of failures in turn, then passes."""
+    decks = []
+
+    def run_in(text, folder, deck_name, log_name, init=()):
+        decks.append(text)
+        (folder / log_name).write_text(f"run {len(decks)}\n")
+        if len(decks) <= len(failures):
+            raise spice.SpiceError(failures[len(decks) - 1])
+        return f"run {len(decks)}\n"
+
+    monkeypatch.setattr(spice, "run_in", run_in)
+    return decks
+
+
+def test_a_stopped_klu_transient_runs_again_on_sparse(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, ["ngspice reported 'Timestep too small' in run"])
+    output, rerun = bench.execute("* deck\n.option klu\ntran 1n 4u\n", tmp_path)
+    assert (output, rerun) == ("run 2\n", 1)
+    assert ".option klu" in decks[0] and ".option klu" not in decks[1]
+    assert (tmp_path / "run_klu.log").read_text() == "run 1\n"
+
+
+@pytest.mark.parametrize("message, text", [("ngspice reported 'Error: no such vector' in run", ".option klu\n"),
+                                           ("ngspice reported 'Timestep too small' in run", "* sparse\n")])
+def test_other_failures_are_not_rerun(monkeypatch, tmp_path, message, text):
+    decks = fake_runs(monkeypatch, [message])
+    with pytest.raises(spice.SpiceError, match=message.split("'")[1]):
+        bench.execute(text, tmp_path)
+    assert len(decks) == 1
+
+
+def test_a_stop_on_sparse_too_fails(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, ["ngspice reported 'Timestep too small' in run"] * 2)
+    with pytest.raises(spice.SpiceError, match="Timestep too small"):
+        bench.execute("* deck\n.option klu\n", tmp_path)
+
+
+def test_convergence_counts_a_stopped_klu_run(tmp_path):
+    logs = {(name, "tt"): CLEAN for name in bench.BENCHES}
+    folder = spec_folder(tmp_path, logs)
+    (folder / "trim" / "tt" / "run_klu.log").write_text(LOG_SOURCE_FAILED)
+    assert ("trim", "tt", 2) in bench.convergence(folder)

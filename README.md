@@ -167,6 +167,8 @@ specification, cell, view and fault that is not built or not met yet. No release
 | `sawband check pair` | predicts G_n and C_n of `negative_conductance` from the tables and compares them with ngspice |
 | `sawband check gyrator [--corner NAME]` | predicts the node-A admittance of the gyrator at `gcode` 0, 8 and 15 from the tables and compares it with ngspice |
 | `sawband measure tune\|trim\|supply [--dir DIR] [--kick SECONDS] [--log NAME] [--netlist NAME]` | checks a resonator bench's operating point, reads its result files and prints their figures |
+| `sawband bench tune\|trim\|supply [--kick SECONDS]` | runs a resonator bench as the sign-off's command, with nodesets from the tool's operating point, and prints its figures |
+| `sawband convergence [--dir DIR]` | counts the stepped operating points of every resonator bench run of a sign-off and fails on any |
 
 The commands `size`, `predict` and `codes` are not built yet.
 
@@ -374,18 +376,58 @@ in `doc/resonator.rst`). The sign-off runs three benches on its extracted netlis
 | bench | deck | what it prints |
 |---|---|---|
 | `tune` | `bench/tune.sch` | `fc_min_mhz`, `fc_max_mhz`, `step_max_pct` |
-| `trim` | `bench/trim.sch` | the trimmed codes, `vn_nv`, then `fc_error_pct`, `q`, `ring_ratio`, `cm_ring_ratio`, the decay rates and `tuned` |
+| `trim` | `bench/trim.sch` | the trimmed codes, `search_flips`, `vn_nv`, then `fc_error_pct`, `q`, `ring_ratio`, `cm_ring_ratio`, the decay rates and `tuned` |
 | `supply` | `bench/supply.sch` | `idd_ma` and each tail's current and source voltage |
+
+Each bench is drawn in xschem and netlisted to `build/bench/NAME.spice`, and the sign-off runs it as a command
+bench, `sawband bench NAME`. The command solves the block's operating point from the tables at the run's process,
+temperature and supply (`sawband.operating`), writes it as nodesets into the deck together with the sign-off's
+header and the block's netlist, runs ngspice with one thread in the run folder, and prints the deck's own figures
+and those of `sawband measure`. A net of the schematic (`xdut.xcma.x`) is written under the name that the netlist
+gives it (`xdut.xcma_x` in an extracted netlist), a port under the bench's net, and a nodeset that ngspice ignores
+fails the run. The tables of a run are those of a corner of the same process and temperature in
+`signoff/resonator.limits.toml` or `design/corners.toml`; a run at another process or temperature fails until
+its corner is added there and tabulated.
 
 You run one while you work with
 
     signoff sim signoff/resonator.toml trim --corner fast_cold --samples 0 --out build/study/trim_ff
 
-(`--out` keeps runs apart: two runs into one folder empty each other). One `trim` takes about 1.5 to 2 minutes on
-the extracted top, most of it the 4 us transient. `gcode` is set by the parameters `g0` to `g3` and a reset, so
-that the nodesets of the gyrators' switch nets follow the code; without them the first Newton iteration fails at
-fast_cold, and the gmin stepping that follows is slow and can drive the kit varactor's charge expression out of
-range, which ngspice prints as an error and the sign-off then voids the run.
+(`--out` keeps runs apart: two runs into one folder empty each other). A crossing is run from a scratch
+configuration under `build/` that includes `signoff/resonator.toml` and adds a `[[corner]]` of its own, for
+example ss, -40 C, 1.62 V:
+
+    include = "signoff/resonator.toml"
+    name = "resonator"
+
+    [[corner]]
+    name = "ss_cold"
+    process = "ss"
+    vdd = 1.62
+    temp = -40
+
+`gcode` is set by the parameters `g0` to `g3` and a reset, so that the nodesets of the gyrators' switch nets follow
+the code; `fcode` and `qcode` are altered. The decks run on ngspice's KLU solver, which gives the figures of Sparse
+1.3 within 0.1 % in about two thirds of the time (`study/trim_step/README.md`). ngspice has no noise analysis under
+KLU, so `trim` switches to Sparse 1.3 for its noise line, and where a KLU transient stops ("Timestep too small",
+seen at ss, -40 C, 1.62 V), the command runs the deck again on Sparse 1.3, keeps the stopped run's log as
+`run_klu.log` and prints `sparse_rerun = 1`. The transient keeps a maximum step of 1 ns, because at fast_cold
+node B's common-mode ring ratio reads lower at every larger step.
+
+Every command prints `stepped_ops`, the number of operating points that needed gmin or source stepping, and
+`ngspice_s`, the simulation's wall time. After the sign-off, `sawband convergence` (`make convergence`) reads the
+logs of every `tune`, `trim` and `supply` run in `build/signoff/resonator/spec` and fails when any operating point
+needed stepping, when a bench has no run or when a run has no log.
+
+### Code search
+
+`trim` finds the lowest `gcode` whose top (`fcode` 0) reaches 25 MHz and the `fcode` nearest 25 MHz by bisection on
+the sign of Im(H) at 25 MHz against its sign at 2 MHz at the first operating point, then the smallest `qcode` whose
+Q is at least 30 (or negative), then the nearest `fcode` again. Every AC run of the search starts at 2 MHz (the sign
+tests sweep 2, 13.5 and 25 MHz, because `ac lin 2` gives one point in ngspice 45; the fine centre and Q sweeps run
+from 2 to 28 MHz and read 22 to 28 MHz), and counts in `search_flips` the points whose Im(H) at 2 MHz has the other
+sign than at the first operating point. A false operating point inverts every later decision of the search without
+an error, so `sawband measure trim` fails the run when `search_flips` is not 0.
 
 ## Resonator figures
 
