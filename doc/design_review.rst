@@ -585,11 +585,20 @@ three rows below (J1 to J3) were found while the benches were written, before th
        point that still needs gmin stepping: no overflow at 24 random code sets and 6 near the trimmed codes.
      - ``trim`` and ``tune`` at fast_cold (the z runs of ``doc/resonator.rst``), and the CI run.
    * - J3
-     - ngspice's KLU solver ran the 3.6 us transient in 6 s against 78 s, but its iterations at the kick overflowed
-       the varactor, its first transient point failed at slow_hot, and it has no noise analysis.
+     - Corrected after a rerun (the trim step and solver study, commit 674ca51). The first reading, KLU at 6 s
+       against 78 s with the varactor overflowing at the kick and a stop at slow_hot, was not reproduced. On the
+       extracted top at tt, run alone, the 1 ns transient took 86.4 s under KLU against 134.7 s under Sparse 1.3
+       (4,078 points each; matrix factor and solve 4.6 s against 39.8 s), and the four ring-down figures, the
+       operating point and a 13-point AC agree within 0.1 % at tt, slow_hot, fast_cold, tt at 1.62 V and ff at
+       1.8 V, 27 C with the passives high. ngspice 45 refuses a noise analysis under KLU. The KLU transient stops
+       at its first point at ss, -40 C, 1.62 V, and at tt with a 2 ns step just before its end.
+       ``cshunt=1e-18`` runs through everywhere but reads the differential decay 20 to 49 % slow.
      - medium
-     - The benches keep ngspice's default solver. Its cost is in the CI times.
-     - The CI run's bench times.
+     - The benches run on KLU at 1 ns, ``trim`` switches to Sparse 1.3 for its noise line, and where a KLU
+       transient stops the bench command runs the deck again on Sparse 1.3 (``sparse_rerun``). ``cshunt`` is not
+       used (K5).
+     - ``study/trim_step/README.md``; the ``trim`` runs at the three corners and at ss, -40 C, 1.62 V; the CI
+       run's bench times.
    * - J4
      - With ``gmin`` 1e-15 alone the overflow stayed at fast_cold (22 of 26 points); the comment in the bench then
        said the option prevented it. The figures with and without it agreed to 4 or 5 digits.

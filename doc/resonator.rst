@@ -85,33 +85,39 @@ Pins
 Benches
 -------
 
-Each bench is drawn in ``bench/`` and netlisted to a plain ngspice deck; the sign-off runs it on the extracted top
-at every corner, and ``sawband measure`` turns its data files into the figures (README, "Resonator figures").
+Each bench is drawn in ``bench/`` and netlisted to a plain ngspice deck. The sign-off runs it on the extracted top
+at every corner as the command ``sawband bench NAME``, which adds the nodesets of the block's operating point at
+the run's process, temperature and supply, runs the deck and turns its data files into the figures (README,
+"Resonator top" and "Resonator figures").
 
 * ``tune`` runs an AC sweep at every ``gcode`` at ``fcode`` 0 and 63, and at every ``fcode`` between them for each
   ``gcode`` whose range meets 19.8 to 30.3 MHz. A set bit only adds capacitance, so every code of a ``gcode`` lies
   inside its two ends, and a range wholly outside the band can't change any of the three figures.
 * ``trim`` finds the lowest ``gcode`` whose top reaches 25 MHz and the ``fcode`` nearest 25 MHz by bisection on the
   sign of Im(H) at 25 MHz against its sign at 2 MHz, then the smallest ``qcode`` whose Q is at least 30 (or
-  negative), then the nearest ``fcode`` again. At those codes it checks the operating point again, writes a fine AC
-  sweep, runs a 4.05 us transient with 0.04 pC differential and common-mode kicks together at 0.5 us, and the
-  input-referred noise at the trimmed fc.
+  negative), then the nearest ``fcode`` again. Every AC run of the search includes 2 MHz, and the run fails where
+  Im(H) there has the other sign than at the first operating point. At the trimmed codes it checks the operating
+  point again, writes a fine AC sweep, runs a 4.05 us transient with 0.04 pC differential and common-mode kicks
+  together at 0.5 us, and the input-referred noise at the trimmed fc.
 * ``supply`` solves the operating point at ``gcode`` 15, ``qcode`` 15 and ``fcode`` 63 and prints the supply
   current and every tail's current and source voltage.
 
-``gcode`` is set by parameters and a reset, not by ``alter`` as the issue asked, because at fast_cold the first
-Newton iteration converges only when the gyrators' switch nets start at their code's levels, and a nodeset can
-follow a parameter but not an altered source. Without it each operating point at fast_cold took about 6.5 s of gmin
-stepping and the tune run about an hour; ``fcode`` and ``qcode`` are altered (design review, "Resonator top and its
-benches", J2).
+``gcode`` is set by parameters and a reset, because a nodeset can follow a parameter but not an altered source, and
+the gyrators' switch nets must start at their code's levels; ``fcode`` and ``qcode`` are altered. The nodesets
+cover the bias cell's outputs and inner nodes, both load gates, the inner nodes of both common-mode loops, the switch
+nets of both gyrators and the varactor wells. Their values come from ``sawband.operating``, which solves the bias
+cell, a slice, the load units and each loop's wideband and slow paths from the tables, and lies within 1 mV of
+ngspice on every such node but the loops' trim gates (within 17 mV) at tt and at ss, -40 C, 1.62 V
+(``tests/test_bench.py``).
 
 Results
 -------
 
 Figures on the extracted top. The ``tune``, ``trim`` and ``supply`` figures at the three corners are from
-``signoff sim`` runs of the benches of commit fb5500a (the z runs, ``build/study/z_*``); the Monte Carlo is from a
-``signoff run`` of the benches of commit f2af22d, whose code search is the same but sets ``gcode`` by ``alter``
-(40 samples at tt, 1.62 V). The CI run prints its own figures.
+``signoff sim`` runs of the benches of commit 9870a3f (``build/study/klu_*``), which solved every operating point
+without gmin or source stepping; they equal the earlier runs of the plain decks of commit fb5500a to the printed
+digits, but for ``cm_ringing`` at fast_cold (below). The Monte Carlo is from a ``signoff run`` of the benches of
+commit f2af22d (40 samples at tt, 1.62 V). The CI run prints its own figures.
 
 .. list-table::
    :header-rows: 1
@@ -154,8 +160,8 @@ Figures on the extracted top. The ``tune``, ``trim`` and ``supply`` figures at t
    * - ``cm_ringing`` (``trim.cm_ring_ratio``)
      - at most 0.05
      - 0.0295
-     - 0.0249
-     - 0.0088
+     - 0.0251
+     - 0.0197
    * - ``noise`` (``trim.vn_nv``)
      - at most 30 nV/rtHz
      - 14.65
@@ -182,6 +188,11 @@ Figures on the extracted top. The ``tune``, ``trim`` and ``supply`` figures at t
      -
      -
 
+At fast_cold, ``cm_ring_ratio`` read 0.0088 with the earlier nodesets and reads 0.0197 with the tool's, at the
+same codes and with operating points that differ by under 0.1 mV. It is node B's common mode, whose kick reaches it
+only through the gyrators (0.64 mV peak), so the ratio is set by about 13 uV left over the last microsecond, and a
+tighter ``reltol`` (1e-5) did not move it (``build/scratch/drift``).
+
 The trimmed codes were ``gcode`` 5, ``fcode`` 1, ``qcode`` 3 at tt; 10, 15, 4 at slow_hot; 3, 24, 3 at fast_cold.
 In the Monte Carlo, ``gcode`` ran from 5 to 6 and ``qcode`` from 3 to 4, Q from 30.0 to 32.5 and the fc error up to
 0.17 %. ``cm_ring_ratio`` is node B's common mode at tt and slow_hot (0.0047 and 0.0041 for node A alone): the
@@ -191,6 +202,38 @@ Tails at the top codes (``supply``): each gyrator slice carries 3.31 to 3.34 uA 
 (slow_hot) to 0.513 V (fast_cold); the input tail carries 131.8 to 133.2 uA with its source at 0.325 to 0.496 V;
 the negative-conductance tail 1.54 to 1.56 uA.
 
+Slow and cold crossing
+----------------------
+
+The crossing at ss, -40 C, 1.62 V with nominal passives was run once outside CI, with ``signoff sim`` from a
+scratch configuration (``build/scratch/ss_cold.toml``) that includes ``signoff/resonator.toml`` and adds the
+corner, on the benches of commit 9870a3f. Before this commit every operating point there fell into gmin stepping,
+the kit varactor's ``log(cosh)`` overflowed and ``tune`` had not finished after 30 minutes. Now every operating
+point of the three benches converges without gmin or source stepping. The KLU transient of ``trim`` stops at its
+first time point there ("Timestep too small" at a varactor's inner node), so the command ran the deck again on
+Sparse 1.3 (``sparse_rerun = 1``). The figures are those of the second run, whose log holds no ngspice error; the
+stopped run's log (``run_klu.log``) holds that one message.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - figures at ss, -40 C, 1.62 V
+     - ngspice wall time
+   * - ``tune``
+     - fc 14.46 to 48.62 MHz, largest in-band step 0.269 %
+     - 173 s
+   * - ``trim``
+     - codes 4, 7, 3; fc error 0.097 %; Q 31.69; ring ratio 0.0018; common-mode ring ratio 0.0273; noise
+       11.98 nV/rtHz; tuned 1
+     - 146 s, of which the stopped KLU run is part
+   * - ``supply``
+     - 0.442 mA; slice tails 3.237 uA with their sources at 0.266 V; input tail 129.0 uA at 0.267 V
+     - 3 s
+
+Every figure meets its row. The wall times were taken with six benches running at once on an eight-core machine.
+The load gates sit at 0.379 V, which the tool's nodesets give within 0.4 mV.
+
 What is not run
 ---------------
 
@@ -198,5 +241,7 @@ What is not run
   slow_hot --samples 0 --at pick_highest=1`` at commit 0e4afc0) is 21.55 nV/rtHz at ``gcode`` 12, ``fcode`` 58,
   ``qcode`` 3, against 20.20 at the lowest, ``gcode`` 10. The comparison with a hand sum of the device noise
   currents (R6) was not made.
-* The crossings of the specification's ranges were not run (``release:study:crossings`` in ``signoff/pending``).
+* The other crossings of the specification's ranges (fast and hot at 1.62 V, passives against transistors) were not
+  run (``release:study:crossings`` in ``signoff/pending``); their process and temperature must first be added to
+  ``design/corners.toml`` and tabulated, or the bench command fails.
 * The tool's prediction (``fc_prediction``, ``q_prediction``) is not built.
