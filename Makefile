@@ -22,7 +22,8 @@ export PDK
 
 all: netlists decks layout tables signoff
 
-test: netlists decks layout tables pytest cellbench check-pair check-gyrator signoff
+# The cell benches store the figures that some tests read, so they run first
+test: netlists decks layout tables cellbench pytest check-pair check-gyrator signoff
 
 env:
 	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set; point it at the folder that holds $(PDK)" >&2; exit 1; }
@@ -83,6 +84,7 @@ $(TABLES): design/resonator.toml design/corners.toml signoff/resonator.limits.to
 
 # Tests and sign-off
 pytest: netlists decks tables $(EXTRACTED)
+	@test -d build/cellbench || echo "note: no stored cell bench results in build/cellbench; the tests that read them fail until you run make cellbench" >&2
 	$(PYTHON) -m pytest -q tests
 
 check-pair: tables netlists decks $(EXTRACTED)
@@ -96,7 +98,7 @@ build/extracted/%.spice: build/gds/%.gds build/lvs/%.spice $(SIGNOFF_CFG)
 	signoff extract $(SIGNOFF_CFG) $*
 	@test -s $@ || { echo "error: signoff extract wrote no $@" >&2; exit 1; }
 
-# Cell benches on schematic and extracted netlists (TABLE=doc/cell_bench.rst rewrites the report)
+# Cell benches on schematic and extracted netlists, stored in build/cellbench (TABLE=doc/cell_bench.rst rewrites the report)
 cellbench: netlists decks $(EXTRACTED)
 	$(PYTHON) -m sawband cellbench $(if $(TABLE),--table $(TABLE)) $(if $(JOBS),--jobs $(JOBS))
 

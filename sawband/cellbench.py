@@ -1,13 +1,22 @@
 """Cell benches on schematic and extracted netlists."""
 
+import hashlib
+import json
+import math
+import os
 import re
 from pathlib import Path
 
 from . import cmloop, corners, spice, varactor
 
+RESULTS_DIR = Path("build") / "cellbench"
+RESULT_FORMAT = 1
+VIEWS = ("schematic", "extracted")
+
 GYRATOR_CODES = (0, 8, 15)
 TOP_CELLS = ("cmfb", "gm_gyrator", "gm_input", "cap_node_a", "cap_node_b", "negative_conductance", "bias",
              "varactor_bank")
+# A bench's cost is its run time against the others', so that the longest runs start first
 BENCHES = {
     "gm_gyrator_cell": {
         "cell": "gm_gyrator",
@@ -42,6 +51,7 @@ BENCHES = {
         "corners": ("tt", "slow_hot", "fast_cold"),
         "rows": varactor.bench_rows(),
         "reader": varactor.bench_figures,
+        "cost": 1,
     },
     "cmfb_loop": {
         "cell": "cmfb",
@@ -51,6 +61,7 @@ BENCHES = {
         "printed": cmloop.PRINTED,
         "figures": cmloop.loop_figures,
         "varactor_overflow": True,
+        "cost": 2,
     },
     "cmfb_step": {
         "cell": "cmfb",
@@ -60,6 +71,7 @@ BENCHES = {
         "printed": cmloop.PRINTED,
         "figures": cmloop.step_figures,
         "varactor_overflow": True,
+        "cost": 4,
     },
 }
 
@@ -84,6 +96,25 @@ def _swap(lines, cell, extracted):
     return lines[:start[0]] + [f".include {netlist.resolve()}"] + lines[end + 1:]
 
 
+def _flat_nodesets(lines, cells):
+    """Nodeset lines with the nets below an instance of a swapped cell named as its extracted netlist names them.
+
+    The extracted netlist is flat, so a net of a subcircuit inside the cell (xfwd.xswitch0.gb) is named by its
+    path joined with underscores (xfwd.xswitch0_gb)."""
+    joined = "\n".join(lines).replace("\n+", " ")
+    instances = {words[0].lower() for words in (line.split() for line in joined.splitlines())
+                 if len(words) > 1 and words[0][0] in "xX" and words[-1] in cells}
+
+    def flat(match):
+        instance, path = match.group(1), match.group(2)
+        if instance.lower() not in instances:
+            return match.group(0)
+        return f"v({instance}.{path.replace('.', '_')})"
+
+    return [re.sub(r"v\((\w+)\.([^()\s]+)\)", flat, line) if re.match(r"\.nodeset\s", line, re.I) else line
+            for line in lines]
+
+
 def deck(bench_text, process, cell=None, extracted=None):
     """Runnable deck text: the kit models added and, for an extracted run, the cell's own subcircuit swapped."""
     lines = bench_text.splitlines()
@@ -103,35 +134,65 @@ def corner_deck(bench_text, corner, extracted=None):
         raise BenchError("the bench deck is empty")
     for cell, path in (extracted or {}).items():
         lines = _swap(lines, cell, path)
+    if extracted:
+        lines = _flat_nodesets(lines, set(extracted))
     supplies = [i for i, line in enumerate(lines) if re.match(r"Vdd\s+vdd\s+\S+\s+\S+\s*$", line, re.I)]
     if len(supplies) != 1:
         raise BenchError(f"the bench deck has {len(supplies)} plain Vdd sources, not one")
     name, plus, minus, _ = lines[supplies[0]].split()
     lines[supplies[0]] = f"{name} {plus} {minus} {corner.vdd:g}"
+
+    # Set the supply parameter that nodesets follow
+    lines = [re.sub(r"(?<=\s)vdd\s*=\s*\S+", f"vdd={corner.vdd:g}", line) if re.match(r"\.param\s", line, re.I)
+             else line for line in lines]
     lines = [line for line in lines if not re.match(r"\.temp\b", line, re.I)]
     return "\n".join([lines[0], corners.header(corner)] + lines[1:]) + "\n"
 
 
-def run(bench, root, work, corner="tt", views=("schematic", "extracted")):
-    """Figures of a bench at a corner on the schematic and on the extracted netlist: {view: {name: value}}."""
+def _bench(bench):
     if bench not in BENCHES:
         raise BenchError(f"unknown bench {bench}")
-    spec = BENCHES[bench]
+    return BENCHES[bench]
+
+
+def view_deck(bench, root, corner, view):
+    """Runnable deck of a bench at a corner on one view, and the fingerprint of everything it reads."""
+    spec = _bench(bench)
+    if view not in VIEWS:
+        raise BenchError(f"unknown view {view}")
     root = Path(root)
     source = root / "build" / "bench" / f"{bench}.spice"
     if not source.is_file():
         raise BenchError(f"no bench deck {source}; run make decks")
-    text = source.read_text()
-    point = corners.find(corner, root / corners.LIMITS_FILE, root / corners.CROSSINGS_FILE)
+    try:
+        point = corners.find(corner, root / corners.LIMITS_FILE, root / corners.CROSSINGS_FILE)
+    except corners.CornerError as error:
+        raise BenchError(str(error)) from None
+    cells = spec.get("swap", (spec["cell"],)) if view == "extracted" else ()
+    swaps = {cell: root / "build" / "extracted" / f"{cell}.spice" for cell in cells}
+    text = corner_deck(source.read_text(), point, swaps)
+
+    # Hash the deck and every netlist that it includes
+    digest = hashlib.sha256(text.encode())
+    for cell in sorted(swaps):
+        digest.update(swaps[cell].read_bytes())
+    return text, digest.hexdigest()
+
+
+def run(bench, root, work, corner="tt", views=VIEWS, store=False):
+    """Figures of a bench at a corner on the schematic and on the extracted netlist: {view: {name: value}}.
+
+    With store, each view's figures are written to the results folder for the tests to read."""
+    spec = _bench(bench)
     names = spec.get("printed", [row[0] for row in spec["rows"]])
     figures = {}
     for view in views:
-        cells = spec.get("swap", (spec["cell"],)) if view == "extracted" else ()
-        swaps = {cell: root / "build" / "extracted" / f"{cell}.spice" for cell in cells}
+        text, fingerprint = view_deck(bench, root, corner, view)
+        if store:
+            result_path(root, bench, corner, view).unlink(missing_ok=True)
         print(f"cellbench: {bench} on the {view} netlist at {corner}", flush=True)
         folder = Path(work) / bench / corner / view
-        output = spice.run(corner_deck(text, point, swaps), folder,
-                           varactor_overflow=spec.get("varactor_overflow", False))
+        output = spice.run(text, folder, varactor_overflow=spec.get("varactor_overflow", False))
         printed = {} if "reader" in spec else spice.results(output, names)
         if "figures" in spec:
             try:
@@ -140,7 +201,60 @@ def run(bench, root, work, corner="tt", views=("schematic", "extracted")):
                 raise BenchError(f"{bench} at {corner} on the {view} netlist: {error}") from None
         else:
             figures[view] = spec["reader"](output) if "reader" in spec else printed
+        if store:
+            path = save(root, bench, corner, view, figures[view], fingerprint)
+            print(f"cellbench: stored {path}", flush=True)
     return figures
+
+
+def result_path(root, bench, corner, view):
+    return Path(root) / RESULTS_DIR / bench / corner / f"{view}.json"
+
+
+def save(root, bench, corner, view, figures, fingerprint):
+    """Write one view's figures with the fingerprint of the deck that gave them; returns the file."""
+    path = result_path(root, bench, corner, view)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    data = {"format": RESULT_FORMAT, "bench": bench, "corner": corner, "view": view, "fingerprint": fingerprint,
+            "figures": figures}
+
+    # Write beside and rename, so that a run cut short leaves no half file
+    partial = path.with_suffix(".partial")
+    partial.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
+    os.replace(partial, path)
+    return path
+
+
+def stored(bench, root, corner, view):
+    """Figures of one view of a bench at a corner, as the last `sawband cellbench` stored them.
+
+    A missing or garbled result fails, and so does one made from other decks or netlists than the build holds."""
+    spec = _bench(bench)
+    path = result_path(root, bench, corner, view)
+    again = "; run make cellbench"
+    if not path.is_file():
+        raise BenchError(f"no stored result {path}{again}")
+    try:
+        data = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise BenchError(f"{path} can't be read ({error}){again}") from None
+    if not isinstance(data, dict) or data.get("format") != RESULT_FORMAT:
+        raise BenchError(f"{path} is not a result of format {RESULT_FORMAT}{again}")
+    for key, value in (("bench", bench), ("corner", corner), ("view", view)):
+        if data.get(key) != value:
+            raise BenchError(f"{path} holds the {key} {data.get(key)!r}, not {value!r}{again}")
+    figures = data.get("figures")
+    if not isinstance(figures, dict):
+        raise BenchError(f"{path} holds no figures{again}")
+    missing = [name for name, _, _ in spec["rows"] if name not in figures]
+    if missing:
+        raise BenchError(f"{path} lacks {', '.join(missing)}{again}")
+    for name, value in figures.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise BenchError(f"{path}: {name} is {value!r}, not a finite number{again}")
+    if data.get("fingerprint") != view_deck(bench, root, corner, view)[1]:
+        raise BenchError(f"{path} was made from other decks, netlists or corners than the build holds now{again}")
+    return {name: float(value) for name, value in figures.items()}
 
 
 def table(bench, figures):
@@ -181,10 +295,13 @@ def document(sections, revision):
            "steps are taken between adjacent codes of all 64. The common-mode loop benches join every cell as the",
            "top will (both loops closed, the 0.25 pF loads, the input stage driven from a copy of vcm); their",
            "extracted column swaps every cell for its extracted netlist. The loop gain is broken at each amplifier's",
-           "output by double injection, and the step is 20 mV on one loop's reference at a time.", "",
+           "output by double injection, and the step is 20 mV on one loop's reference at a time. Both benches start",
+           "every operating point from nodesets near its solution and solve with ngspice's KLU at a relative",
+           "tolerance of 1e-5, and the step bench bounds its time step to 4 ns.", "",
            f"These tables are generated by ``sawband cellbench --table`` (``make cellbench``) at revision {revision},",
            "from ngspice runs with the models, temperature and supply of each corner. Regenerate the file after a",
-           "change of sizes or layout.", ""]
+           "change of sizes or layout. Each run also stores its figures under ``build/cellbench``, where the tests",
+           "read them.", ""]
     benches = []
     for bench, corner, text in sections:
         if bench not in benches:

@@ -76,21 +76,26 @@ def _revision(root):
 
 def _cellbench(args):
     root = Path(args.root)
-    tasks = []
+    runs = []
     for bench in args.benches or list(cellbench.BENCHES):
         if bench not in cellbench.BENCHES:
             raise cellbench.BenchError(f"unknown bench {bench}")
-        tasks += [(bench, corner) for corner in args.corner or cellbench.BENCHES[bench]["corners"]]
+        runs += [(bench, corner) for corner in args.corner or cellbench.BENCHES[bench]["corners"]]
 
-    # Run the benches in parallel, one ngspice thread each, and report them in order
+    # Run each view on its own, one ngspice thread each, the longest first, and store its figures
     def one(task):
-        return cellbench.run(task[0], root, root / "build" / "cellbench", task[1])
+        bench, corner, view = task
+        return cellbench.run(bench, root, root / cellbench.RESULTS_DIR, corner, (view,), store=True)[view]
 
+    tasks = sorted(((bench, corner, view) for bench, corner in runs for view in cellbench.VIEWS),
+                   key=lambda task: -cellbench.BENCHES[task[0]].get("cost", 0))
     with ThreadPoolExecutor(max(1, args.jobs)) as pool:
-        results = list(pool.map(one, tasks))
+        done = dict(zip(tasks, pool.map(one, tasks)))
+
+    # Report in the benches' own order
     sections = []
-    for (bench, corner), figures in zip(tasks, results):
-        text = cellbench.table(bench, figures)
+    for bench, corner in runs:
+        text = cellbench.table(bench, {view: done[(bench, corner, view)] for view in cellbench.VIEWS})
         print(f"\n{bench} at {corner}\n{text}\n")
         sections.append((bench, corner, text))
     if args.table:

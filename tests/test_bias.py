@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from sawband import bias, cellbench, corners, netlist, pair, spice, tables
+from sawband import bias, cellbench, corners, netlist, pair, tables
 
 TOLERANCE = 0.03
 CORNERS = ("tt", "slow_hot", "fast_cold", "ss_cold")
@@ -21,21 +21,18 @@ def cells_of(root):
     return found
 
 
-@pytest.mark.spice
+# The bench figures come from the bias_cell runs that `sawband cellbench` stored
 @pytest.mark.parametrize("view", ["schematic", "extracted"])
 @pytest.mark.parametrize("corner", CORNERS)
-def test_prediction_within_three_percent_of_the_bench(root, tmp_path, corner, view):
+def test_prediction_within_three_percent_of_the_bench(root, cellbench_figures, corner, view):
     point = corners.find(corner, root / corners.LIMITS_FILE, root / corners.CROSSINGS_FILE)
-    deck = (root / "build" / "bench" / "bias_cell.spice").read_text()
-    swaps = {"bias": root / "build" / "extracted" / "bias.spice"} if view == "extracted" else {}
     names = [row[0] for row in cellbench.BENCHES["bias_cell"]["rows"]]
-    print(f"running the bias bench on the {view} netlist at {corner}")
-    measured = spice.results(spice.run(cellbench.corner_deck(deck, point, swaps), tmp_path / "run"), names)
+    measured = cellbench_figures("bias_cell", corner, view)
 
     # Predict from the tables, with the bias cell of the view
     cells = cells_of(root)
     if view == "extracted":
-        cells["bias"] = netlist.flatten(swaps["bias"].read_text(), "bias")
+        cells["bias"] = netlist.flatten((root / "build" / "extracted" / "bias.spice").read_text(), "bias")
     predicted = bias.predict(tables.Tables(corner, root / tables.TABLE_DIR), cells, point.vdd, IBIAS)
     worst = 0.0
     for name in names:

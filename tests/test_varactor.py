@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from sawband import cellbench, design, netlist, schematic, tables, varactor
+from sawband import design, netlist, schematic, tables, varactor
 
 UNIT = (5.0, 0.5)
 GRID = np.round(np.arange(-1.8, 1.8001, 0.1), 4)
@@ -135,14 +135,6 @@ def test_missing_or_garbled_bench_output_fails(old, new):
         varactor.bench_figures("")
 
 
-# Bench runs, schematic and extracted, at each corner of the specification
-@pytest.fixture(scope="module")
-def bench_runs(root, tmp_path_factory):
-    work = tmp_path_factory.mktemp("varactor_bench")
-    return {corner: cellbench.run("varactor_bank_cell", root, work, corner)
-            for corner in cellbench.BENCHES["varactor_bank_cell"]["corners"]}
-
-
 def bank_netlists(root):
     paths = {"schematic": root / "build" / "netlist" / "varactor_bank.spice",
              "extracted": root / "build" / "extracted" / "varactor_bank.spice"}
@@ -152,18 +144,19 @@ def bank_netlists(root):
     return {view: netlist.flatten(path.read_text(), varactor.CELL) for view, path in paths.items()}
 
 
-@pytest.mark.spice
+# The bench figures come from the varactor_bank_cell runs that `sawband cellbench` stored
 @pytest.mark.parametrize("corner", ["tt", "slow_hot", "fast_cold"])
-def test_tables_predict_the_bench_within_3_percent(root, bench_runs, corner):
+def test_tables_predict_the_bench_within_3_percent(root, cellbench_figures, corner):
     cells = design.load(root / "design" / "resonator.toml")
     size = schematic.unit_size(cells)
     passive = tables.Tables(corner, root / tables.TABLE_DIR).passive()
     worst = 0.0
     for view, cell in bank_netlists(root).items():
+        bench = cellbench_figures("varactor_bank_cell", corner, view)
         for tag, supply in varactor.SUPPLIES.items():
             for code in varactor.TABLE_CODES:
                 predicted = 1e15 * varactor.capacitance(passive, cell, code, supply, size)
-                simulated = bench_runs[corner][view][f"cdiff_ff_{tag}_f{code}"]
+                simulated = bench[f"cdiff_ff_{tag}_f{code}"]
                 error = 100 * (predicted - simulated) / simulated
                 print(f"{corner} {view} {supply} V fcode {code}: {predicted:.2f} fF against {simulated:.2f} fF "
                       f"({error:+.2f} %)")
@@ -172,9 +165,8 @@ def test_tables_predict_the_bench_within_3_percent(root, bench_runs, corner):
     assert worst <= 3.0
 
 
-@pytest.mark.spice
-def test_extracted_bank_is_monotonic_at_tt(bench_runs):
-    figures = bench_runs["tt"]["extracted"]
+def test_extracted_bank_is_monotonic_at_tt(cellbench_figures):
+    figures = cellbench_figures("varactor_bank_cell", "tt", "extracted")
     for tag in varactor.SUPPLIES:
         print(f"tt extracted {tag}: steps {figures[f'step_min_ff_{tag}']:.3f} to {figures[f'step_max_ff_{tag}']:.3f} fF")
         assert figures[f"monotonic_{tag}"] == 1.0
