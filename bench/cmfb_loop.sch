@@ -113,7 +113,7 @@ C {lab_pin.sym} 200 -370 0 0 {name=l85 lab=vlb_amp}
 C {isource.sym} 300 -400 0 0 {name=Iloop_b value="DC 0 AC 0"}
 C {lab_pin.sym} 300 -430 0 0 {name=l86 lab=GND}
 C {lab_pin.sym} 300 -370 0 0 {name=l87 lab=vlb}
-C {vcvs.sym} 400 -400 0 0 {name=Eg0 value=0}
+C {vcvs.sym} 400 -400 0 0 {name=Eg0 value="\{gcode_high\}"}
 C {lab_pin.sym} 400 -430 0 0 {name=l88 lab=gcode[0]}
 C {lab_pin.sym} 400 -370 0 0 {name=l89 lab=GND}
 C {lab_pin.sym} 360 -420 0 0 {name=l90 lab=vdd}
@@ -123,7 +123,7 @@ C {lab_pin.sym} 400 -630 0 0 {name=l92 lab=qcode[0]}
 C {lab_pin.sym} 400 -570 0 0 {name=l93 lab=GND}
 C {lab_pin.sym} 360 -620 0 0 {name=l94 lab=vdd}
 C {lab_pin.sym} 360 -580 0 0 {name=l95 lab=GND}
-C {vcvs.sym} 500 -400 0 0 {name=Eg1 value=0}
+C {vcvs.sym} 500 -400 0 0 {name=Eg1 value="\{gcode_high\}"}
 C {lab_pin.sym} 500 -430 0 0 {name=l96 lab=gcode[1]}
 C {lab_pin.sym} 500 -370 0 0 {name=l97 lab=GND}
 C {lab_pin.sym} 460 -420 0 0 {name=l98 lab=vdd}
@@ -133,7 +133,7 @@ C {lab_pin.sym} 500 -630 0 0 {name=l100 lab=qcode[1]}
 C {lab_pin.sym} 500 -570 0 0 {name=l101 lab=GND}
 C {lab_pin.sym} 460 -620 0 0 {name=l102 lab=vdd}
 C {lab_pin.sym} 460 -580 0 0 {name=l103 lab=GND}
-C {vcvs.sym} 600 -400 0 0 {name=Eg2 value=0}
+C {vcvs.sym} 600 -400 0 0 {name=Eg2 value="\{gcode_high\}"}
 C {lab_pin.sym} 600 -430 0 0 {name=l104 lab=gcode[2]}
 C {lab_pin.sym} 600 -370 0 0 {name=l105 lab=GND}
 C {lab_pin.sym} 560 -420 0 0 {name=l106 lab=vdd}
@@ -143,7 +143,7 @@ C {lab_pin.sym} 600 -630 0 0 {name=l108 lab=qcode[2]}
 C {lab_pin.sym} 600 -570 0 0 {name=l109 lab=GND}
 C {lab_pin.sym} 560 -620 0 0 {name=l110 lab=vdd}
 C {lab_pin.sym} 560 -580 0 0 {name=l111 lab=GND}
-C {vcvs.sym} 700 -400 0 0 {name=Eg3 value=0}
+C {vcvs.sym} 700 -400 0 0 {name=Eg3 value="\{gcode_high\}"}
 C {lab_pin.sym} 700 -430 0 0 {name=l112 lab=gcode[3]}
 C {lab_pin.sym} 700 -370 0 0 {name=l113 lab=GND}
 C {lab_pin.sym} 660 -420 0 0 {name=l114 lab=vdd}
@@ -185,7 +185,31 @@ C {lab_pin.sym} 1260 -420 0 0 {name=l142 lab=vdd}
 C {lab_pin.sym} 1260 -380 0 0 {name=l143 lab=GND}
 C {code_shown.sym} -600 900 0 0 {name=control only_toplevel=false
 value=".temp 27
-.nodeset v(ap)=1.2 v(an)=1.2 v(bp)=1.2 v(bn)=1.2 v(vla)=0.65 v(vlb)=0.65
+.param vdd=1.8 gcode_high=0
+* KLU, and a relative tolerance of 1e-5: at the default 1e-3 the operating point, and with it node A's
+* common-mode offset, depends on where the iterations start
+.option klu reltol=1e-5
+* nodesets near the operating point at the three corners, so that every operating point converges without gmin
+* stepping: load gates, the PMOS mirror gate, the pairs' source nodes and the slow path follow the supply
+.param vload=\{0.67+0.43*(vdd-1.8)\} vmirror=\{0.65+0.42*(vdd-1.8)\} vpair=\{0.42+0.475*(vdd-1.8)\}
+.param vslow=\{0.515+0.38*(vdd-1.8)\}
+.nodeset v(ap)=\{2*vdd/3\} v(an)=\{2*vdd/3\} v(bp)=\{2*vdd/3\} v(bn)=\{2*vdd/3\} v(vcm)=\{2*vdd/3\}
+.nodeset v(vla)=\{vload\} v(vlb)=\{vload\} v(vtg)=0.72 v(vti)=0.77 v(qb)=0.59
+.nodeset v(xbias.pgate)=\{vmirror\} v(xbias.xg)=\{vpair\} v(xbias.xi)=\{vpair\}
+.nodeset v(xcma.x)=1.12 v(xcmb.x)=1.12 v(xcma.sslow)=\{vslow\} v(xcmb.sslow)=\{vslow\}
+.nodeset v(xcma.dsense)=\{vload\} v(xcmb.dsense)=\{vload\} v(xcma.y)=0.98 v(xcmb.y)=0.98
+.nodeset v(xcma.sref)=\{vpair\} v(xcmb.sref)=\{vpair\} v(xcma.ssense)=\{vpair\} v(xcmb.ssense)=\{vpair\}
+* gcode is 0 or 15 by the parameter gcode_high, so that the nodesets of the gyrators' switch nets follow it
+.nodeset v(xfwd.xswitch0.gb)=\{vdd*(1-gcode_high)\} v(xfwd.vt0)=\{0.72*gcode_high\} v(xfwd.vl0)=\{vload*gcode_high+vdd*(1-gcode_high)\}
+.nodeset v(xfwd.xswitch1.gb)=\{vdd*(1-gcode_high)\} v(xfwd.vt1)=\{0.72*gcode_high\} v(xfwd.vl1)=\{vload*gcode_high+vdd*(1-gcode_high)\}
+.nodeset v(xfwd.xswitch2.gb)=\{vdd*(1-gcode_high)\} v(xfwd.vt2)=\{0.72*gcode_high\} v(xfwd.vl2)=\{vload*gcode_high+vdd*(1-gcode_high)\}
+.nodeset v(xfwd.xswitch3.gb)=\{vdd*(1-gcode_high)\} v(xfwd.vt3)=\{0.72*gcode_high\} v(xfwd.vl3)=\{vload*gcode_high+vdd*(1-gcode_high)\}
+.nodeset v(xfb.xswitch0.gb)=\{vdd*(1-gcode_high)\} v(xfb.vt0)=\{0.72*gcode_high\} v(xfb.vl0)=\{vload*gcode_high+vdd*(1-gcode_high)\}
+.nodeset v(xfb.xswitch1.gb)=\{vdd*(1-gcode_high)\} v(xfb.vt1)=\{0.72*gcode_high\} v(xfb.vl1)=\{vload*gcode_high+vdd*(1-gcode_high)\}
+.nodeset v(xfb.xswitch2.gb)=\{vdd*(1-gcode_high)\} v(xfb.vt2)=\{0.72*gcode_high\} v(xfb.vl2)=\{vload*gcode_high+vdd*(1-gcode_high)\}
+.nodeset v(xfb.xswitch3.gb)=\{vdd*(1-gcode_high)\} v(xfb.vt3)=\{0.72*gcode_high\} v(xfb.vl3)=\{vload*gcode_high+vdd*(1-gcode_high)\}
+* the varactor wells start low at every fcode
+.nodeset v(xbank.w0)=0 v(xbank.w1)=0 v(xbank.w2)=0 v(xbank.w3)=0 v(xbank.w4)=0 v(xbank.w5)=0
 .control
 set num_threads=1
 op
@@ -197,10 +221,6 @@ let vload_a_v = v(vla)
 let vload_b_v = v(vlb)
 let idd_ua = -1e6 * i(vdd)
 print vdd_v vcm_v cm_a_mv cm_b_mv vload_a_v vload_b_v idd_ua
-alter @eg0[gain] = 0
-alter @eg1[gain] = 0
-alter @eg2[gain] = 0
-alter @eg3[gain] = 0
 alter @ef0[gain] = 0
 alter @ef1[gain] = 0
 alter @ef2[gain] = 0
@@ -237,10 +257,6 @@ let iprobe_i = i(vloop_b)
 set wr_singlescale
 set wr_vecnames
 wrdata loop_b_g0_f0.data vload_v iprobe_v vload_i iprobe_i
-alter @eg0[gain] = 0
-alter @eg1[gain] = 0
-alter @eg2[gain] = 0
-alter @eg3[gain] = 0
 alter @ef0[gain] = 1
 alter @ef1[gain] = 1
 alter @ef2[gain] = 1
@@ -277,10 +293,8 @@ let iprobe_i = i(vloop_b)
 set wr_singlescale
 set wr_vecnames
 wrdata loop_b_g0_f63.data vload_v iprobe_v vload_i iprobe_i
-alter @eg0[gain] = 1
-alter @eg1[gain] = 1
-alter @eg2[gain] = 1
-alter @eg3[gain] = 1
+alterparam gcode_high = 1
+reset
 alter @ef0[gain] = 0
 alter @ef1[gain] = 0
 alter @ef2[gain] = 0
@@ -317,10 +331,6 @@ let iprobe_i = i(vloop_b)
 set wr_singlescale
 set wr_vecnames
 wrdata loop_b_g15_f0.data vload_v iprobe_v vload_i iprobe_i
-alter @eg0[gain] = 1
-alter @eg1[gain] = 1
-alter @eg2[gain] = 1
-alter @eg3[gain] = 1
 alter @ef0[gain] = 1
 alter @ef1[gain] = 1
 alter @ef2[gain] = 1

@@ -45,6 +45,8 @@ C {lab_pin.sym} 0 170 0 0 {name=l26 lab=fcode[5]}
 C {lab_pin.sym} 0 230 0 0 {name=l27 lab=GND}
 C {code_shown.sym} -600 400 0 0 {name=control only_toplevel=false
 value=".temp 27
+* the wells start low at every code: from there the first Newton iteration converges at fast_cold too
+.nodeset v(xdut.w0)=0 v(xdut.w1)=0 v(xdut.w2)=0 v(xdut.w3)=0 v(xdut.w4)=0 v(xdut.w5)=0
 .control
 set num_threads=1
 let omega = 2 * pi * 25e6
