@@ -1,4 +1,6 @@
 # Input transconductor reverse capacitance
+from pathlib import Path
+
 import pytest
 
 from sawband import cellbench, spice
@@ -7,6 +9,7 @@ pytestmark = pytest.mark.spice
 
 # The cascade of two resonators at Q 30 oscillates above about 1.15 fF of reverse coupling
 CRITICAL_FF = 1.15
+ROOT = Path(__file__).resolve().parent.parent
 
 DECK = """* input transconductor reverse admittance
 .include {netlist}
@@ -36,12 +39,21 @@ print reverse_ff
 """
 
 
-@pytest.mark.parametrize("view", ["netlist", "extracted"])
-def test_neutralised_reverse_capacitance_is_below_the_cascade_limit(root, run_folder, view):
-    netlist = root / "build" / view / "gm_input.spice"
+def reverse_figures(folder, view):
+    """Pair current and reverse capacitance of the cell from one run of the deck."""
+    netlist = ROOT / "build" / view / "gm_input.spice"
     assert netlist.is_file(), f"{netlist} is missing; run make netlists and make build/extracted/gm_input.spice"
     deck = cellbench.deck(DECK.format(netlist=netlist), "tt")
-    found = spice.results(spice.run(deck, run_folder), ["pair_id", "reverse_ff"])
+    return spice.results(spice.run(deck, folder / "run"), ["pair_id", "reverse_ff"])
+
+
+BACKGROUND = {f"gm_input_{view}": (lambda folder, view=view: reverse_figures(folder, view))
+              for view in ("netlist", "extracted")}
+
+
+@pytest.mark.parametrize("view", ["netlist", "extracted"])
+def test_neutralised_reverse_capacitance_is_below_the_cascade_limit(background, view):
+    found = dict(background.result(f"gm_input_{view}"))
     # The supply feeds the reference and both loads, so a pair device carries half of the rest
     found["pair_id"] /= 2
     print(f"{view}: pair device {found['pair_id'] * 1e6:.1f} uA, "

@@ -1,6 +1,7 @@
 # Gyrator relations and the node-A conductance terms
 import math
 import re
+from pathlib import Path
 
 import pytest
 
@@ -8,6 +9,7 @@ from sawband import bias as bias_model
 from sawband import cellbench, corners, design, gyrator, netlist, relations, spice, tables
 
 OMEGA = 2 * math.pi * 25e6
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def test_series_branch_and_delay_term_by_hand():
@@ -105,13 +107,21 @@ def terms_deck(root, slices):
     return cellbench.deck(text.replace("\n.end\n", stage + "\n".join(lines) + "\n.end\n"), "tt"), list(probes)
 
 
-@pytest.mark.spice
-def test_each_conductance_term_within_two_percent_of_the_net(root, run_folder):
-    gyrator_cell = netlist.flatten((root / "build" / "netlist" / "gm_gyrator.spice").read_text(), gyrator.CELL)
-    deck, probes = terms_deck(root, on_slices(gyrator_cell, CODE))
-    output = spice.run(deck, run_folder)
+def terms(folder):
+    """Every probed term of the terms deck at CODE, from one ngspice run."""
+    gyrator_cell = netlist.flatten((ROOT / "build" / "netlist" / "gm_gyrator.spice").read_text(), gyrator.CELL)
+    deck, probes = terms_deck(ROOT, on_slices(gyrator_cell, CODE))
+    output = spice.run(deck, folder / "run")
     names = [f"{name}_{quantity}" for name in probes for quantity in ("gm", "gds")] + ["ya_re", "ya_im", "yp_re", "yp_im"]
-    found = spice.results(output, names)
+    return gyrator_cell, spice.results(output, names)
+
+
+BACKGROUND = {"gyrator_terms": terms}
+
+
+@pytest.mark.spice
+def test_each_conductance_term_within_two_percent_of_the_net(root, background):
+    gyrator_cell, found = background.result("gyrator_terms")
 
     # Measure the delay term from the loop that ngspice gives, with gm and G_B from its operating point
     loop = complex(found["ya_re"] - found["yp_re"], found["ya_im"] - found["yp_im"])

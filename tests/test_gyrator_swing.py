@@ -1,13 +1,16 @@
 # Gyrator transconductance at large signal swing
+from pathlib import Path
+
 import pytest
 
-from sawband import corners, spice
+from sawband import bias, corners, gyrator, netlist, spice, tables
 from sawband.swing import describing_gm
 
 SWEEP_START, SWEEP_STOP, SWEEP_STEP = -0.3, 0.3, 0.002
 SMALL_AMPLITUDE = 0.002
 REPORTED_AMPLITUDES = (0.05, 0.1, 0.2)
 SLICES_ON = 23
+ROOT = Path(__file__).resolve().parent.parent
 
 # The bias cell sets vcm and the slice tails, as in the top; the load gates follow an ideal common-mode loop.
 DECK = """* {title}
@@ -28,6 +31,9 @@ Rf vl0 vload 1k
 Cf vload 0 1
 {dut}
 .options itl1=200 itl2=100
+* Start the bias cell's nets and the load gate at the tables' solution: from the plain start the first point at
+* tt needs gmin stepping, and after it every point of the sweep falls back to gmin stepping as well
+{nodesets}
 .control
 set num_threads=1
 op
@@ -55,17 +61,28 @@ CASES = {
 }
 
 
+# Operating point and DC transfer curve of each case, simulated in the background
+BACKGROUND = {f"swing_{case}": (lambda folder, case=case: _simulate(ROOT, folder, CASES[case])) for case in CASES}
+
+
 @pytest.fixture(scope="module")
-def curves(root, tmp_path_factory):
-    """Operating point and DC transfer curve of each case, simulated on first use."""
-    cache = {}
+def curves(background):
+    return lambda case: background.result(f"swing_{case}")
 
-    def simulate(case):
-        if case not in cache:
-            cache[case] = _simulate(root, tmp_path_factory.mktemp(f"swing_{case}"), CASES[case])
-        return cache[case]
 
-    return simulate
+def nodesets(root, corner, netlists):
+    """Nodesets of the bias cell's nets and the load gate, from the tables at the corner with every slice on."""
+    table_set = tables.Tables(corner.name, root / tables.TABLE_DIR)
+    point = bias.solve(table_set, netlist.flatten(netlists["bias"].read_text(), "bias"), corner.vdd, 10e-6)
+    nodes = point["nodes"]
+    cell = netlist.flatten(netlists["gm_gyrator"].read_text(), gyrator.CELL)
+    slices = gyrator.operating_point(table_set, cell, {"vdd": corner.vdd, "vcm": nodes["vcm"],
+                                                        "vtail": nodes["vtail_gyrator"]}, 15)
+    tail = next(state["node"] for state in slices["slices"] if state["on"])
+    nets = {"vt": nodes["vtail_gyrator"], "vti": nodes["vtail_input"], "qb": nodes["qbias"], "ibias": point["vn"],
+            "xbias.pgate": corner.vdd - point["vsg"], "xbias.xg": tail, "xbias.xi": tail,
+            "vload": corner.vdd - slices["load_vsg"]}
+    return "\n".join(f".nodeset v({net})={value:.4f}" for net, value in nets.items())
 
 
 def _simulate(root, folder, case):
@@ -79,11 +96,12 @@ def _simulate(root, folder, case):
     try:
         deck = DECK.format(title=f"gyrator DC transfer at {corner.name}", header=corners.header(corner),
                            gyrator=netlists["gm_gyrator"], bias=netlists["bias"], vdd=corner.vdd, dut=case["dut"],
-                           device=case["device"], start=SWEEP_START, stop=SWEEP_STOP, step=SWEEP_STEP)
+                           device=case["device"], start=SWEEP_START, stop=SWEEP_STOP, step=SWEEP_STEP,
+                           nodesets=nodesets(root, corner, netlists))
         print(f"running ngspice in {folder} at {corner.name}")
         output = spice.run(deck, folder / "run")
         values = spice.results(output, ["gm_pair", "id_pair", "points"])
-    except (spice.SpiceError, corners.CornerError) as error:
+    except (spice.SpiceError, corners.CornerError, tables.TableError, gyrator.PairError) as error:
         pytest.fail(f"gyrator sweep failed: {error}", pytrace=False)
 
     # Read the transfer curve back

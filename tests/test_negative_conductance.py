@@ -1,11 +1,13 @@
 # Cross-coupled pair against a hand calculation
 import re
+from pathlib import Path
 
 import pytest
 
 from sawband import cellbench, spice
 
 pytestmark = pytest.mark.spice
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def probe_deck(root, code):
@@ -33,9 +35,12 @@ print g_lf
     return cellbench.deck(text.replace(".end\n", probe + ".end\n"), "tt")
 
 
-def test_low_frequency_conductance_is_minus_half_gm(root, run_folder):
-    output = spice.run(probe_deck(root, 8), run_folder)
-    found = spice.results(output, ["gm_p", "gm_n", "gds_p", "g_lf"])
+BACKGROUND = {"negative_conductance_q8": lambda folder: spice.results(
+    spice.run(probe_deck(ROOT, 8), folder / "run"), ["gm_p", "gm_n", "gds_p", "g_lf"])}
+
+
+def test_low_frequency_conductance_is_minus_half_gm(background):
+    found = background.result("negative_conductance_q8")
     gm_p, gm_n = found["gm_p"], found["gm_n"]
 
     # Equation 16 at low frequency: -G_n = -gm1 gm2 / (gm1 + gm2), which is -gm/2 for equal devices

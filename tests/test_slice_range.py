@@ -1,8 +1,10 @@
 # Centre frequency range of the sliced gyrator with the top's node loads
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from sawband import corners, design, schematic, spice
+from sawband import bias, corners, design, gyrator, netlist, schematic, spice, tables
 
 pytestmark = pytest.mark.spice
 
@@ -11,6 +13,7 @@ CODE_BITS = 6
 BANK_OVER_GCODE_STEP = 1.25
 SUPPLY_ENDS = (1.62, 1.98)
 EXTRACTED = ("gm_gyrator", "cap_node_b", "cap_node_a", "gm_input", "negative_conductance", "varactor_bank")
+ROOT = Path(__file__).resolve().parent.parent
 
 # The cells as the top joins them, with the 0.25 pF bench load, the common-mode sense resistors with their
 # 0.1 pF bypass, and ideal common-mode loops in place of the loops not built yet.
@@ -56,6 +59,7 @@ Cli vli 0 1
 Blb vlb0 0 V=0.6+100*((v(bp)+v(bn))/2-v(cm))
 Rlb vlb0 vlb 1k
 Clb vlb 0 1
+{nodesets}
 .control
 set num_threads=1
 set wr_singlescale
@@ -71,6 +75,34 @@ let ya = -i(vap) / v(ap)
 let ya_im = imag(ya)
 wrdata admittance_{fcode}.txt ya_im
 destroy"""
+
+
+def nodesets(root, corner, vdd, code):
+    """Nodesets at the tables' solution of the bias cell and the slices, so that the operating point converges
+    without gmin stepping. The gyrators' switch nets follow the code, and the varactor wells start low."""
+    table_set = tables.Tables(corner, root / tables.TABLE_DIR)
+    extracted = root / "build" / "extracted"
+    point = bias.solve(table_set, netlist.flatten((extracted / "bias.spice").read_text(), "bias"), vdd, 10e-6)
+    nodes = point["nodes"]
+    cell = netlist.flatten((extracted / "gm_gyrator.spice").read_text(), gyrator.CELL)
+    slices = gyrator.operating_point(table_set, cell, {"vdd": vdd, "vcm": nodes["vcm"],
+                                                        "vtail": nodes["vtail_gyrator"]}, code)
+    tail = next(state["node"] for state in slices["slices"] if state["on"])
+
+    # Every load at nodes A and B and of the input stage is a slice load unit at the slice current
+    load = vdd - slices["load_vsg"]
+    nets = {"vcm": nodes["vcm"], "cm": nodes["vcm"], "bp": nodes["vcm"], "bn": nodes["vcm"],
+            "vtg": nodes["vtail_gyrator"], "vti": nodes["vtail_input"], "qb": nodes["qbias"], "ibias": point["vn"],
+            "xbias.pgate": vdd - point["vsg"], "xbias.xg": tail, "xbias.xi": tail, "vla": load, "vlb": load,
+            "vli": load}
+    for stage in ("xfwd", "xfb"):
+        for bit in range(4):
+            on = (code >> bit) & 1
+            nets[f"{stage}.xswitch{bit}_gb"] = 0.0 if on else vdd
+            nets[f"{stage}.vt{bit}"] = nodes["vtail_gyrator"] if on else 0.0
+            nets[f"{stage}.vl{bit}"] = load if on else vdd
+    nets.update({f"xbank.w{bit}": 0.0 for bit in range(CODE_BITS)})
+    return "\n".join(f".nodeset v({net})={value:.4f}" for net, value in nets.items())
 
 
 def centre_frequencies(root, folder, corner_name, code, fcodes, vdd=None, band_mhz=(10, 50), step_mhz=0.25):
@@ -92,6 +124,7 @@ def centre_frequencies(root, folder, corner_name, code, fcodes, vdd=None, band_m
     deck = DECK.format(corner=corner_name, code=code, fcodes=", ".join(map(str, fcodes)), header=corners.header(corner),
                        includes="\n".join(f".include {path}" for path in paths), vdd=vdd,
                        fcode="\n".join(f"Vf{bit} f{bit} 0 0" for bit in range(CODE_BITS)), runs="\n".join(runs),
+                       nodesets=nodesets(root, corner_name, vdd, code),
                        **{f"g{bit}": (code >> bit) & 1 for bit in range(4)})
     print(f"running ngspice at {corner_name}, {vdd:g} V, gcode {code}, fcode {', '.join(map(str, fcodes))}")
     spice.run(deck, folder)
@@ -110,14 +143,22 @@ def centre_frequencies(root, folder, corner_name, code, fcodes, vdd=None, band_m
     return found
 
 
-def test_top_code_at_slow_hot_reaches_past_30_mhz_with_margin(root, tmp_path):
-    fc, = centre_frequencies(root, tmp_path / "run", "slow_hot", 15, [0])
+# Every run starts with the session, in the background
+SPANS = {f"range_span_{corner}_{vdd:g}": (corner, 15, [0, 2 ** CODE_BITS - 1], vdd, (25, 65), 0.5)
+         for corner in ("tt", "slow_hot", "fast_cold") for vdd in SUPPLY_ENDS}
+RUNS = {"range_top": ("slow_hot", 15, [0]), "range_bottom": ("fast_cold", 0, [2 ** CODE_BITS - 1]), **SPANS}
+BACKGROUND = {name: (lambda folder, case=case: centre_frequencies(ROOT, folder / "run", *case))
+              for name, case in RUNS.items()}
+
+
+def test_top_code_at_slow_hot_reaches_past_30_mhz_with_margin(background):
+    fc, = background.result("range_top")
     print(f"fc at slow_hot, gcode 15, bank at its least: {fc:.2f} MHz against {HIGH_MHZ * (1 + MARGIN):.2f} MHz")
     assert fc >= HIGH_MHZ * (1 + MARGIN)
 
 
-def test_bottom_code_at_fast_cold_reaches_below_20_mhz_with_margin(root, tmp_path):
-    fc, = centre_frequencies(root, tmp_path / "run", "fast_cold", 0, [2 ** CODE_BITS - 1])
+def test_bottom_code_at_fast_cold_reaches_below_20_mhz_with_margin(background):
+    fc, = background.result("range_bottom")
     print(f"fc at fast_cold, gcode 0, bank at its largest: {fc:.2f} MHz against {LOW_MHZ / (1 + MARGIN):.2f} MHz")
     assert fc <= LOW_MHZ / (1 + MARGIN)
 
@@ -127,11 +168,10 @@ def test_bottom_code_at_fast_cold_reaches_below_20_mhz_with_margin(root, tmp_pat
 # moves an interpolated fc by about 0.003 %.
 @pytest.mark.parametrize("vdd", SUPPLY_ENDS)
 @pytest.mark.parametrize("corner", ["tt", "slow_hot", "fast_cold"])
-def test_bank_spans_past_the_largest_gcode_step(root, tmp_path, corner, vdd):
+def test_bank_spans_past_the_largest_gcode_step(root, background, corner, vdd):
     base, _ = schematic.gyrator_parameters(design.load(root / "design" / "resonator.toml"))
     least = BANK_OVER_GCODE_STEP / base
-    least_fc, largest_fc = centre_frequencies(root, tmp_path / "run", corner, 15, [0, 2 ** CODE_BITS - 1], vdd=vdd,
-                                              band_mhz=(25, 65), step_mhz=0.5)
+    least_fc, largest_fc = background.result(f"range_span_{corner}_{vdd:g}")
     span = least_fc / largest_fc - 1
     print(f"bank span at {corner}, {vdd:g} V, gcode 15: {largest_fc:.2f} to {least_fc:.2f} MHz, {100 * span:.2f} % "
           f"against {100 * least:.2f} %")

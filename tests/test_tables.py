@@ -1,5 +1,6 @@
 # Table lookups against fresh ngspice operating points
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -10,6 +11,7 @@ BIAS = {"nfet_01v8": (0.6125, 0.6375, 0.3), "pfet_01v8": (0.8125, 0.4625, 0.1)}
 TOLERANCE = {"id": 0.01, "gm": 0.01, "gds": 0.03, "gmb": 0.02, "cgg": 0.02, "cgs": 0.02, "cgd": 0.02,
              "cdg": 0.02, "cdd": 0.05, "cdb": 0.05, "cjd": 0.02}
 CURRENT_TOLERANCE = {"id": 0.01, "gm": 0.01, "gds": 0.03}
+ROOT = Path(__file__).resolve().parent.parent
 
 # Off-grid biases where the lookup once missed ngspice, with the instance forms that each corner sweeps
 OFF_GRID = {
@@ -58,16 +60,23 @@ def compare(looked_up, fresh, tolerance, label):
     return missed
 
 
-@pytest.fixture(scope="module")
-def swept(root, tmp_path_factory):
+def sweep(out):
     """Tables of the instance forms that these tests need, swept into a folder of their own."""
-    out = tmp_path_factory.mktemp("tables")
     for name, forms in SWEPT.items():
         devices = {f"d{index}": design.Device("sweep", f"d{index}", ("M1",), device, l, finger_w, fingers, False)
                    for index, (device, finger_w, fingers, l) in enumerate(forms)}
-        corner = corners.find(name, root / corners.LIMITS_FILE)
-        tables.build({"sweep": {"params": {}, "devices": devices}}, [corner], out=out, work=out / "runs", jobs=4)
+        corner = corners.find(name, ROOT / corners.LIMITS_FILE)
+        tables.build({"sweep": {"params": {}, "devices": devices}}, [corner], out=out, work=out / "runs", jobs=1)
     return out
+
+
+# Sweep in the background, in one worker of the session's pool
+BACKGROUND = {"tables_swept": sweep}
+
+
+@pytest.fixture(scope="module")
+def swept(background):
+    return background.result("tables_swept")
 
 
 @pytest.mark.spice
