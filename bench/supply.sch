@@ -122,7 +122,7 @@ value=".param vdd=1.8
 * range (design review J2)
 .option gmin=1e-15 gminfactor=1.1
 * KLU factors the matrix several times faster than Sparse 1.3 and gives the same figures (the trim step and
-* solver study); the bench command reruns the deck with Sparse where a KLU transient stops
+* solver study); the bench command reruns the deck on Sparse 1.3 where KLU stops at a time step too small
 .option klu
 * nodesets come from the sawband bench command, which solves the block's operating point from the tables at the run's
 * process, temperature and supply; gcode is set by the parameters g0 to g3, so that the nodesets of the

@@ -134,7 +134,7 @@ value=".param vdd=1.8
 * range (design review J2)
 .option gmin=1e-15 gminfactor=1.1
 * KLU factors the matrix several times faster than Sparse 1.3 and gives the same figures (the trim step and
-* solver study); the bench command reruns the deck with Sparse where a KLU transient stops
+* solver study); the bench command reruns the deck on Sparse 1.3 where KLU stops at a time step too small
 .option klu
 * nodesets come from the sawband bench command, which solves the block's operating point from the tables at the run's
 * process, temperature and supply; gcode is set by the parameters g0 to g3, so that the nodesets of the
@@ -831,14 +831,18 @@ set fx = \\\"$&fc_trimmed\\\"
 destroy
 * ring-down after a differential and a common-mode kick together at 0.5 us, with 0.5 us before it to show the
 * block quiet; node B's common mode is written too
-tran 1n 4.05u 0 1n
+* Run it on Sparse 1.3, because under mismatch the KLU transient stops at the kick or strays by over 1 %, and from
+* an operating point converged to reltol 1e-5: node B's slow common-mode tail is some 10 uV, and at the default
+* tolerance the residue of the operating point relaxes into it. ngspice has no noise analysis under KLU either.
+* The 2 ns step reads both decay rates within 1.8 % of a 1 ns step and both ring ratios higher, on the safe side.
+option sparse
+option reltol=1e-5
+tran 2n 4.05u 0 2n
 let vd = v(outp) - v(outn)
 let vc = (v(outp) + v(outn)) / 2
 let vcb = (v(xdut.bp) + v(xdut.bn)) / 2
 wrdata trim_tran.data vd vc vcb
 * input-referred noise at the centre frequency
-* ngspice has no noise analysis under KLU
-option sparse
 noise v(outp,outn) vd lin 1 $fx $fx
 setplot noise1
 let vn_nv = 1e9 * inoise_spectrum

@@ -122,7 +122,7 @@ value=".param vdd=1.8
 * range (design review J2)
 .option gmin=1e-15 gminfactor=1.1
 * KLU factors the matrix several times faster than Sparse 1.3 and gives the same figures (the trim step and
-* solver study); the bench command reruns the deck with Sparse where a KLU transient stops
+* solver study); the bench command reruns the deck on Sparse 1.3 where KLU stops at a time step too small
 .option klu
 * nodesets come from the sawband bench command, which solves the block's operating point from the tables at the run's
 * process, temperature and supply; gcode is set by the parameters g0 to g3, so that the nodesets of the
@@ -144,6 +144,14 @@ let vload_a_v = v(xdut.vla)
 let vload_b_v = v(xdut.vlb)
 let idd_ua = -1e6 * i(vdd)
 print vdd_v vcm_v cm_a_mv cm_b_mv vload_a_v vload_b_v idd_ua
+* sign of the transfer well below resonance at the first operating point; every gcode's fresh operating point
+* must keep it, or it is a false one
+ac lin 1 2e6 2e6
+let kr = imag(v(outp) - v(outn))
+let ks = kr / abs(kr)
+set ksign = $&ks
+set flips = 0
+destroy all
 * every gcode at both fcode ends; the fcodes between them where the gcode's range meets 20 to 30 MHz,
 * since codes inside a range that lies wholly outside the band bear on none of the figures
 set fguess = 1.5e7
@@ -178,6 +186,14 @@ let bit = floor($qi / 4) - 2 * floor($qi / 8)
 alter @eq2[gain] = $&bit
 let bit = floor($qi / 8) - 2 * floor($qi / 16)
 alter @eq3[gain] = $&bit
+* sign of Im(H) at 2 MHz at this gcode
+ac lin 1 2e6 2e6
+let hr = imag(v(outp) - v(outn))
+if hr[0] * $ksign < 0
+let nflips = $flips + 1
+set flips = $&nflips
+end
+destroy all
 set fi = 0
 let bit = floor($fi / 1) - 2 * floor($fi / 2)
 alter @ef0[gain] = $&bit
@@ -304,4 +320,7 @@ set fguess = $&fstart
 let next = $gi + 1
 set gi = $&next
 end
+* operating points of the gcode sweep whose Im(H) at 2 MHz has the other sign than the first
+let search_flips = $flips
+print search_flips
 .endc"}

@@ -16,12 +16,13 @@ INIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=
 ENVIRONMENT = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_PROCESS", "SIGNOFF_TEMP", "SIGNOFF_VDD")
 NODESETS_A_LINE = 4
 # Figures that each deck prints into its log, passed on with the command's own
-PRINTED = {"tune": tuple(cmloop.PRINTED),
+PRINTED = {"tune": (*cmloop.PRINTED, "search_flips"),
            "trim": (*cmloop.PRINTED, "gcode", "fcode", "qcode", "search_flips",
                     *(f"final_{name}" for name in cmloop.PRINTED), "vn_nv"),
            "supply": (*cmloop.PRINTED, "idd_ma")}
 KLU = re.compile(r"^\.option klu\s*$", re.M | re.I)
 KLU_LOG = "run_klu.log"
+KLU_DECK = "run_klu.sp"
 IGNORED = re.compile(r"Nodeset on non-existent node - \S+")
 NET_PATH = re.compile(rf"\b{TOP}\.([A-Za-z_][\w\[\]]*(?:\.[A-Za-z_][\w\[\]]*)*)")
 
@@ -155,14 +156,14 @@ def deck(bench_text, header, netlist_path, entries, netlist_text, title):
 
 
 def search_flips(log_text):
-    """Fail a trim log whose code search met a false operating point."""
+    """Fail a tune or trim log whose code sweep or search met a false operating point."""
     try:
         flips = spice.results(log_text, ["search_flips"])["search_flips"]
     except spice.SpiceError as error:
-        raise BenchError(f"the trim log: {error}") from None
+        raise BenchError(f"the bench log: {error}") from None
     if flips != 0:
-        raise BenchError(f"Im(H) at 2 MHz changed sign at {flips:g} operating points of the code search, so the "
-                         "search ran through a false operating point")
+        raise BenchError(f"Im(H) at 2 MHz changed sign at {flips:g} operating points of the codes' search, so the "
+                         "bench ran through a false operating point")
 
 
 def measure(name, folder=None, kick=None, log=LOG, netlist_name=supply.NETLIST):
@@ -177,25 +178,26 @@ def measure(name, folder=None, kick=None, log=LOG, netlist_name=supply.NETLIST):
     supply.operating_point(folder / log)
     common = ("vc",)
     if name == "trim":
-        # Check the fresh operating point at the trimmed codes, and the search that led there
+        # Check the fresh operating point at the trimmed codes
         supply.operating_point(folder / log, "final_")
-        search_flips((folder / log).read_text(errors="replace"))
         common = ("vc", "vcb")
+    search_flips((folder / log).read_text(errors="replace"))
     return resonance.measure(name, folder, kick, common)
 
 
 def execute(text, folder):
     """Run a bench deck in its folder; return the log text and 1 where it had to run again on Sparse 1.3."""
     try:
-        return spice.run_in(text, folder, DECK, LOG, init=INIT), 0
+        return spice.run_in(text, folder, DECK, LOG, init=INIT, merge=True), 0
     except spice.SpiceError as error:
-        # Rerun on Sparse 1.3 where a KLU transient stops; the stopped run's log stays beside the new one
+        # Rerun on Sparse 1.3 where KLU stops; the stopped run's deck and log stay beside the new ones
         if "Timestep too small" not in str(error) or not KLU.search(text):
             raise
-    print(f"bench: the KLU transient stopped, so the deck runs again on Sparse 1.3 ({KLU_LOG} keeps the log)",
-          flush=True)
+    print(f"bench: KLU stopped at a time step too small, so the deck runs again on Sparse 1.3 ({KLU_LOG} keeps "
+          "the log)", flush=True)
     (Path(folder) / LOG).replace(Path(folder) / KLU_LOG)
-    return spice.run_in(KLU.sub("", text), folder, DECK, LOG, init=INIT), 1
+    (Path(folder) / DECK).replace(Path(folder) / KLU_DECK)
+    return spice.run_in(KLU.sub("", text), folder, DECK, LOG, init=INIT, merge=True), 1
 
 
 def run(name, kick=None, root=".", environment=None):
@@ -238,7 +240,8 @@ def run(name, kick=None, root=".", environment=None):
 def convergence(folder, benches=BENCHES):
     """Stepped operating points of every run of the resonator benches in a sign-off's spec folder.
 
-    Returns (bench, run, stepped) rows; a bench without runs or a run without its log is an error."""
+    Returns (bench, run, stepped, rerun) rows, rerun being 1 where KLU stopped and the deck ran again on Sparse
+    1.3; a bench without runs or a run without its log is an error."""
     folder = Path(folder)
     rows = []
     for name in benches:
@@ -251,5 +254,6 @@ def convergence(folder, benches=BENCHES):
                 raise BenchError(f"{run} has no {LOG}")
             # Count a stopped KLU run's points too
             logs = [log] + [path for path in (run / KLU_LOG,) if path.is_file()]
-            rows.append((name, run.name, sum(spice.stepped_points(path.read_text(errors="replace")) for path in logs)))
+            rows.append((name, run.name, sum(spice.stepped_points(path.read_text(errors="replace")) for path in logs),
+                         len(logs) - 1))
     return rows

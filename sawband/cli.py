@@ -143,11 +143,12 @@ def _bench(args):
 
 def _convergence(args):
     rows = bench.convergence(args.dir)
-    for name, run, stepped in rows:
-        print(f"{name:8s} {run:32s} {stepped} stepped")
+    for name, run, stepped, rerun in rows:
+        print(f"{name:8s} {run:32s} {stepped} stepped" + ", ran again on Sparse 1.3" * rerun)
     stepped = [row for row in rows if row[2]]
+    reruns = sum(row[3] for row in rows)
     print(f"convergence: {'FAIL' if stepped else 'PASS'}, {len(stepped)} of {len(rows)} runs needed gmin or "
-          "source stepping")
+          f"source stepping; {reruns} ran again on Sparse 1.3 after KLU stopped")
     return 1 if stepped else 0
 
 

@@ -3,13 +3,16 @@
 import math
 from pathlib import Path
 
-from . import bias, gyrator, netlist
+from . import bias, gyrator, netlist, pair
 from .pair import PairError, device_total, solve_root
 
 CELLS = ("bias", "gm_gyrator", "gm_input", "negative_conductance", "cmfb")
 GCODE_BITS = 4
 FCODE_BITS = 6
 IBIAS = 10e-6
+# The negative conductance's tail moves by about 0.1 V over qcode 1 to 15, which is altered without a reset, so its
+# nodeset is taken at a middle code
+QCODE_NODESET = 8
 
 # Common-mode loops of the top: instance, the node pair it senses and the load gate it drives
 LOOPS = (("xcma", ("outp", "outn"), "vla"), ("xcmb", ("bp", "bn"), "vlb"))
@@ -120,6 +123,11 @@ def solve(tables, cells, vdd, ibias=IBIAS, gcode=0):
     slices = gyrator.operating_point(tables, cells["gm_gyrator"], {"vdd": vdd, "vcm": vcm, "vtail": vtg}, gcode)
     vload = vdd - slices["load_vsg"]
     found["vla"] = found["vlb"] = vload
+
+    # Balance the input stage and the negative conductance over their tails
+    found["xin.tail"] = bias.input_tail(tables, cells["gm_input"], vcm, nodes["vtail_input"])[1]
+    found["xnc.tail"] = pair.solve(tables, cells["negative_conductance"],
+                                   {"vdd": vdd, "vcm": vcm, "qbias": nodes["qbias"]}, QCODE_NODESET)["tail"]
     for instance, _, load in LOOPS:
         for name, value in _loop(tables, cells["cmfb"], vdd, vcm, vtg, found[load]).items():
             found[f"{instance}.{name}"] = value

@@ -57,8 +57,11 @@ def run(deck_text, folder, timeout=None, varactor_overflow=False):
                   varactor_overflow=varactor_overflow)
 
 
-def run_in(deck_text, folder, deck_name, log_name, init=INIT, timeout=None, varactor_overflow=False):
-    """Run a deck in batch with one thread in a folder that keeps its other files; return the log text."""
+def run_in(deck_text, folder, deck_name, log_name, init=INIT, timeout=None, varactor_overflow=False, merge=False):
+    """Run a deck in batch with one thread in a folder that keeps its other files; return the log text.
+
+    With merge, ngspice's notes on standard error stay in place among its output, so that a stepped operating
+    point can be found in the log."""
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
     folder = Path(folder)
@@ -68,11 +71,11 @@ def run_in(deck_text, folder, deck_name, log_name, init=INIT, timeout=None, vara
     deck = folder / deck_name
     deck.write_text(deck_text)
     try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                              text=True, timeout=timeout)
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE,
+                              stderr=subprocess.STDOUT if merge else subprocess.PIPE, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
         raise SpiceError(f"ngspice timed out after {timeout} s in {folder}") from None
-    output = done.stdout + done.stderr
+    output = done.stdout + (done.stderr or "")
     (folder / log_name).write_text(output)
     if done.returncode != 0:
         raise SpiceError(f"ngspice exited {done.returncode} in {folder}:\n{_tail(output)}")

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sawband import bench, corners, operating, spice, supply, tables
+from sawband import bench, corners, operating, pair, spice, supply, tables
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -229,12 +229,17 @@ def test_supply_bench_converges_at_once_and_matches_the_tool(root, tmp_path, cel
     assert figures["idd_ma"] > 0
 
     # Compare at the supply bench's codes, where every slice is on
-    point = operating.solve(tables.Tables(corner.name, root / tables.TABLE_DIR), cells, corner.vdd, gcode=15)
+    table_set = tables.Tables(corner.name, root / tables.TABLE_DIR)
+    point = operating.solve(table_set, cells, corner.vdd, gcode=15)
     vectors = supply.read_raw(tmp_path / "supply.raw")
     ports, nets = bench.nets_of(netlist_path.read_text())
     outer = {port: port for port in ports}
     worst = 0.0
-    for path, value in point["nodes"].items():
+    # Take the negative conductance's tail at the supply bench's qcode, not at the nodesets' middle code
+    nodes = dict(point["nodes"])
+    nodes["xnc.tail"] = pair.solve(table_set, cells["negative_conductance"],
+                                   {"vdd": corner.vdd, "vcm": nodes["vcm"], "qbias": nodes["qb"]}, 15)["tail"]
+    for path, value in nodes.items():
         name = bench.locate(path, nets, outer).lower()
         measured = supply.vector(vectors, name, "v")
         limit = 0.05 if path.endswith(".x") else 0.01
@@ -265,11 +270,11 @@ CLEAN = "Doing analysis at TEMP = 27\nNo. of Data Rows : 1\n"
 def test_convergence_passes_clean_runs_and_fails_a_stepped_one(tmp_path):
     logs = {(name, run): CLEAN for name in bench.BENCHES for run in ("tt", "slow_hot")}
     folder = spec_folder(tmp_path, logs)
-    assert [row[2] for row in bench.convergence(folder)] == [0] * 6
+    assert [row[2:] for row in bench.convergence(folder)] == [(0, 0)] * 6
     code, out, _ = sawband("convergence", "--dir", str(folder))
     assert code == 0 and "convergence: PASS" in out
     (folder / "trim" / "slow_hot" / "run.log").write_text(CLEAN + LOG_GMIN_THEN_SOURCE)
-    assert ("trim", "slow_hot", 2) in bench.convergence(folder)
+    assert ("trim", "slow_hot", 2, 0) in bench.convergence(folder)
     code, out, _ = sawband("convergence", "--dir", str(folder))
     assert code == 1 and "1 of 6 runs" in out
 
@@ -290,8 +295,9 @@ def fake_runs(monkeypatch, failures):
     """Replace ngspice by a stand-in that fails with each message of failures in turn, then passes."""
     decks = []
 
-    def run_in(text, folder, deck_name, log_name, init=()):
+    def run_in(text, folder, deck_name, log_name, init=(), merge=False):
         decks.append(text)
+        (folder / deck_name).write_text(text)
         (folder / log_name).write_text(f"run {len(decks)}\n")
         if len(decks) <= len(failures):
             raise spice.SpiceError(failures[len(decks) - 1])
@@ -307,6 +313,8 @@ def test_a_stopped_klu_transient_runs_again_on_sparse(monkeypatch, tmp_path):
     assert (output, rerun) == ("run 2\n", 1)
     assert ".option klu" in decks[0] and ".option klu" not in decks[1]
     assert (tmp_path / "run_klu.log").read_text() == "run 1\n"
+    assert ".option klu" in (tmp_path / "run_klu.sp").read_text()
+    assert ".option klu" not in (tmp_path / "run.sp").read_text()
 
 
 @pytest.mark.parametrize("message, text", [("ngspice reported 'Error: no such vector' in run", ".option klu\n"),
@@ -328,4 +336,6 @@ def test_convergence_counts_a_stopped_klu_run(tmp_path):
     logs = {(name, "tt"): CLEAN for name in bench.BENCHES}
     folder = spec_folder(tmp_path, logs)
     (folder / "trim" / "tt" / "run_klu.log").write_text(LOG_SOURCE_FAILED)
-    assert ("trim", "tt", 2) in bench.convergence(folder)
+    assert ("trim", "tt", 2, 1) in bench.convergence(folder)
+    code, out, _ = sawband("convergence", "--dir", str(folder))
+    assert code == 1 and "1 ran again on Sparse 1.3" in out

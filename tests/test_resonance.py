@@ -385,7 +385,8 @@ def test_tune_deck_against_the_hand_centres(runs):
 
 @pytest.mark.spice
 def test_tune_command_prints_the_figures(runs):
-    shutil.copy(GOOD_LOG, runs["tune"] / "run.log")
+    # Take the supply example's operating point, with the sign count that the tune bench prints
+    (runs["tune"] / "run.log").write_text(GOOD_LOG.read_text() + "search_flips = 0.0000000000e+00\n")
     env = {**os.environ, "SIGNOFF_DIR": str(runs["tune"])}
     code, out, _ = sawband("measure", "tune", env=env)
     figures = resonance.tune_figures(resonance.read_tune(runs["tune"] / "tune.data")).figures()
