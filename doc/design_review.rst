@@ -645,6 +645,159 @@ ngspice measures in the search against the post step's (31.157 and 31.156), the 
 ``qcode`` (28.6, 31.2 and 34.1 at ``qcode`` 2, 3 and 4 at tt) and the skip of ``tune`` (each set bit only adds
 capacitance; ``fcode`` was monotonic at every swept ``gcode`` at slow_hot).
 
+Bench convergence and CI time
+-----------------------------
+
+The benches' nodesets, the trim search's check for false operating points and the time of CI were reworked for the
+plan review's U1, U2 and V1 to V3. Rows K1 to K5 were found while the change was written, K6 to K12 by a reviewer who
+had no part in it and who ran four mismatch samples of ``trim``, the three corners and five crossings on the extracted
+top (commit 9870a3f), and K13 while the cell benches were made cheaper.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 32 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - K1
+     - At ss, -40 C, 1.62 V every operating point fell into gmin stepping (177 of ``tune``, 28 of ``trim``), the
+       kit varactor's ``log(cosh)`` overflowed and ``tune`` did not finish in 30 minutes (U1). The load gates sit at
+       0.379 V there, against the nodesets' ``vdd - 1.13`` = 0.49 V.
+     - high
+     - The benches run as commands (``sawband bench``) that solve the block's operating point from the tables at
+       the run's process, temperature and supply and write it as nodesets. The tool's nodes lie within 1 mV of
+       ngspice but the loops' trim gates (within 17 mV).
+     - ``tests/test_bench.py`` (the supply bench at tt and at ss, -40 C, 1.62 V, schematic and extracted, against
+       the tool); ``tune``, ``trim`` and ``supply`` at ss, -40 C, 1.62 V with no stepped point
+       (``doc/resonator.rst``, "Slow and cold crossing"); ``sawband convergence`` on every CI run.
+   * - K2
+     - A false operating point inside the code search inverts every later decision without an error (V3), and
+       the nodesets carry no mismatch.
+     - high
+     - Every AC run of the ``trim`` search starts at 2 MHz and counts the points whose Im(H) there has the other
+       sign than at the first operating point (``search_flips``); ``measure`` fails the run when it is not 0.
+     - ``tests/test_bench.py`` and ``tests/test_resonance.py`` (a count of 1, 3 and none fails); the sign-off's
+       Monte Carlo.
+   * - K3
+     - A nodeset on a port of the top (``xdut.outp``) names no node, and ngspice 45 drops it with a warning only,
+       so the first command bench ran with three nodesets missing and no error.
+     - medium
+     - A port's nodeset is written on the bench's net, every other net is checked against the block's netlist,
+       and a run whose log holds "Nodeset on non-existent node" fails.
+     - ``tests/test_bench.py`` (a missing net and a wrong port count fail).
+   * - K4
+     - ``ac lin 2 2e6 25e6`` gives one point in ngspice 45, so the first two-point sign test could not read 25 MHz.
+     - low
+     - The sign tests sweep ``ac lin 3`` (2, 13.5 and 25 MHz).
+     - The ``trim`` runs (a missing point stops the run with an error).
+   * - K5
+     - ``.option klu cshunt=1e-18`` runs through where plain KLU stops, but reads the differential decay 20 to
+       49 % slow and moves fc by 0.13 to 0.33 % (the trim step and solver study).
+     - medium
+     - ``cshunt`` is not used.
+     - ``study/trim_step/README.md``.
+   * - K6
+     - Under mismatch KLU does not hold: in four samples at tt, 1.62 V, two transients stopped at the kick ("Timestep
+       too small") and ran again on Sparse 1.3, and one ran through with 4,245 points against 4,078 and read the
+       ring ratio 1.33 % low against Sparse. In a two-core run of the sign-off at that commit, 11 of the first 25
+       samples ran again, and KLU cost time instead of saving it.
+     - high
+     - The transient runs on Sparse 1.3 (``option sparse`` before it), and KLU serves the search's operating points
+       and AC runs, whose figures agree with Sparse to the printed digits. The rerun stays as a guard.
+     - The sign-off's Monte Carlo (``sparse_rerun`` of each sample; ``sawband convergence`` prints the count).
+   * - K7
+     - At fast_cold ``cm_ring_ratio`` read 0.0088 with the earlier nodesets and 0.0197 with the tool's, at the same
+       codes. The operating points differ by 17 uV at node A and 82 uV at a trim gate, within ngspice's default
+       tolerance, and the transient holds the residue until the kick, after which it relaxes into node B's slow
+       common-mode tail (some 10 uV). The step study's fast_cold verdict rested on the unconverged point.
+     - medium
+     - The transient runs with ``reltol`` 1e-5, which brings both starts to 0.01974. The step study was run again
+       on converged points (table below), where every larger step reads both ring ratios higher, and the
+       transient's maximum step is now 2 ns.
+     - The runs of the table below (``build/scratch/step2``, commit fe20f43's decks).
+   * - K8
+     - At ff, -40 C, 1.62 V one operating point of ``supply`` and one of the ``trim`` search (the jump from
+       ``qcode`` 0 to 15) needed gmin stepping, because the negative conductance's tail had no nodeset.
+     - medium
+     - The nodesets hold the input stage's tail and the negative conductance's tail, the latter at ``qcode`` 8,
+       since ``qcode`` is altered and the tail moves by about 0.1 V over the codes.
+     - ``trim`` and ``supply`` at ff, -40 C, 1.62 V (see the closing runs below).
+   * - K9
+     - ``tune`` checked only its first operating point, though it solves a fresh one at every ``gcode`` and
+       ``fcode``. No failing case was built.
+     - medium
+     - ``tune`` runs a 2 MHz point after each ``gcode``'s reset and fails on a changed sign, as ``trim`` does. Its
+       ``fcode`` alters are not checked, because each would cost one more operating point.
+     - ``tests/test_resonance.py`` (the tune command needs the count).
+   * - K10
+     - ngspice's stepping notes go to standard error, which the runner appended after the output, so a stepped
+       point could not be placed in the log.
+     - low
+     - The bench command merges both streams.
+     - Read in the logs.
+   * - K11
+     - After a Sparse rerun the stopped KLU run's deck was overwritten, and the count of reruns was not reported.
+     - low
+     - The stopped run keeps ``run_klu.sp`` and ``run_klu.log``, its stepped points count, and
+       ``sawband convergence`` prints how many runs ran again. A rerun is a valid Sparse run, so it does not fail.
+     - ``tests/test_bench.py``.
+   * - K12
+     - The bench command can't start at a process and temperature that the tables don't hold (sf or fs at 27 C, ff
+       at 125 C), so the plan's other crossings can't run yet.
+     - low
+     - None here: it fails loudly and names ``design/corners.toml``. The crossing study stays open
+       (``release:study:crossings``).
+     - ``tests/test_bench.py`` (an untabulated process fails).
+   * - K13
+     - The ``cmfb_step`` cell bench read node B's settling 7.8 % off at slow_hot on the schematic, from ngspice's
+       default ``reltol``; its operating points, and those of ``cmfb_loop`` and the varactor bank at fast_cold,
+       fell into gmin stepping from nodesets 0.1 to 0.2 V off.
+     - medium
+     - The common-mode loop benches run with ``reltol`` 1e-5 on KLU and with nodesets that follow the supply and
+       the code; the varactor wells start low. ``doc/cell_bench.rst`` was regenerated.
+     - ``make cellbench`` (385 stepped points before, 43 after, all in the 1 to 3 s gyrator and bias benches).
+
+Transient step on converged operating points (Sparse 1.3, ``reltol`` 1e-5, trimmed codes, extracted top; change
+against 1 ns):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - step
+     - ``decay_per_us``
+     - ``cm_decay_per_us``
+     - ``ring_ratio``
+     - ``cm_ring_ratio``
+     - points
+   * - tt
+     - 1.5 ns / 2 ns
+     - -0.60 % / -1.78 %
+     - -0.27 % / -0.08 %
+     - +3.7 % / +8.8 %
+     - +0.26 % / +0.48 %
+     - 2,732 / 2,066
+   * - slow_hot
+     - 1.5 ns / 2 ns
+     - -0.77 % / -1.80 %
+     - -0.02 % / -0.01 %
+     - +8.3 % / +13.3 %
+     - +0.13 % / +0.24 %
+     - 2,732 / 2,067
+   * - fast_cold
+     - 1.5 ns / 2 ns
+     - -0.77 % / -1.77 %
+     - +0.03 % / +0.13 %
+     - +8.3 % / +13.1 %
+     - +0.53 % / +0.99 %
+     - 2,734 / 2,068
+
+Both steps keep both decay rates within 2 % of 1 ns and read both ring ratios higher at all three corners, so 2 ns
+meets the rule with 0.2 % to spare on the decay. At 1 ns the runs took 4,078 to 4,082 points.
+
 Runs that now cover the plan review's cases
 -------------------------------------------
 

@@ -648,3 +648,14 @@ def test_trim_command_refuses_a_search_through_a_false_operating_point(result_fi
     code, _, err = sawband("measure", "trim", "--dir", str(result_files), "--kick", "100e-9")
     assert code != 0
     assert ("false operating point" if flips else "search_flips") in err
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("flips", ["2.0000000000e+00", None])
+def test_tune_command_refuses_a_false_operating_point_in_its_sweep(runs, flips):
+    text = GOOD_LOG.read_text() + (f"search_flips = {flips}\n" if flips else "")
+    (runs["tune"] / "run.log").write_text(text)
+    env = {**os.environ, "SIGNOFF_DIR": str(runs["tune"])}
+    code, _, err = sawband("measure", "tune", env=env)
+    assert code != 0
+    assert ("false operating point" if flips else "search_flips") in err

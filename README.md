@@ -375,7 +375,7 @@ in `doc/resonator.rst`). The sign-off runs three benches on its extracted netlis
 
 | bench | deck | what it prints |
 |---|---|---|
-| `tune` | `bench/tune.sch` | `fc_min_mhz`, `fc_max_mhz`, `step_max_pct` |
+| `tune` | `bench/tune.sch` | `search_flips`, `fc_min_mhz`, `fc_max_mhz`, `step_max_pct` |
 | `trim` | `bench/trim.sch` | the trimmed codes, `search_flips`, `vn_nv`, then `fc_error_pct`, `q`, `ring_ratio`, `cm_ring_ratio`, the decay rates and `tuned` |
 | `supply` | `bench/supply.sch` | `idd_ma` and each tail's current and source voltage |
 
@@ -407,12 +407,16 @@ example ss, -40 C, 1.62 V:
     temp = -40
 
 `gcode` is set by the parameters `g0` to `g3` and a reset, so that the nodesets of the gyrators' switch nets follow
-the code; `fcode` and `qcode` are altered. The decks run on ngspice's KLU solver, which gives the figures of Sparse
-1.3 within 0.1 % in about two thirds of the time (`study/trim_step/README.md`). ngspice has no noise analysis under
-KLU, so `trim` switches to Sparse 1.3 for its noise line, and where a KLU transient stops ("Timestep too small",
-seen at ss, -40 C, 1.62 V), the command runs the deck again on Sparse 1.3, keeps the stopped run's log as
-`run_klu.log` and prints `sparse_rerun = 1`. The transient keeps a maximum step of 1 ns, because at fast_cold
-node B's common-mode ring ratio reads lower at every larger step.
+the code; `fcode` and `qcode` are altered. The operating points and AC runs use ngspice's KLU solver, which gives
+the figures of Sparse 1.3 to the printed digits in about a quarter of the time. The `trim` transient and noise run on
+Sparse 1.3, because under mismatch the KLU transient stops at the kick or strays by over 1 %, and ngspice has no
+noise analysis under KLU. Before the transient, `trim` tightens `reltol` to 1e-5, so that the transient starts from a
+converged operating point: node B's slow common-mode tail is only some 10 uV, and the residue of an operating point
+solved to the default tolerance relaxes into it. The transient's maximum step is 2 ns, which reads both decay rates
+within 1.8 % of a 1 ns step and both ring ratios higher (design review, "Bench convergence and CI time"; the
+solver and step study is in `study/trim_step/README.md`). Where KLU stops at a time step too small, the command
+runs the deck again on Sparse 1.3, keeps the stopped run's deck and log as `run_klu.sp` and `run_klu.log`, and
+prints `sparse_rerun = 1`.
 
 Every command prints `stepped_ops`, the number of operating points that needed gmin or source stepping, and
 `ngspice_s`, the simulation's wall time. After the sign-off, `sawband convergence` (`make convergence`) reads the
@@ -427,7 +431,8 @@ Q is at least 30 (or negative), then the nearest `fcode` again. Every AC run of 
 tests sweep 2, 13.5 and 25 MHz, because `ac lin 2` gives one point in ngspice 45; the fine centre and Q sweeps run
 from 2 to 28 MHz and read 22 to 28 MHz), and counts in `search_flips` the points whose Im(H) at 2 MHz has the other
 sign than at the first operating point. A false operating point inverts every later decision of the search without
-an error, so `sawband measure trim` fails the run when `search_flips` is not 0.
+an error, so `sawband measure trim` fails the run when `search_flips` is not 0. `tune` counts the same at a 2 MHz
+point after each `gcode`'s reset, and `sawband measure tune` fails on it too; its `fcode` steps are not checked.
 
 ## Resonator figures
 

@@ -276,3 +276,13 @@ At 1 ns the saving under KLU is about 48 s of transient a trim at tt (the runs o
 of simulation for the 43 runs of CI if every corner and sample saves the same. On the 84 s transient measured
 before, the same 36 % would be about 30 s a trim. The code search ahead of the transient was not run under KLU, so
 any saving there is not counted.
+
+## Later runs on converged operating points
+
+The fast_cold verdict above rests on transients that start from an operating point solved to ngspice's default
+tolerance, whose residue of some 80 uV at the common-mode loops' trim gates relaxes into node B's slow common-mode
+tail after the kick. Run again with `reltol` 1e-5 before the transient (Sparse 1.3, the decks of commit fe20f43,
+`build/scratch/step2`), every larger step reads both ring ratios higher at all three corners, and 2 ns keeps both
+decay rates within 1.8 % of 1 ns. The bench now runs its transient so (design review, "Bench convergence and CI
+time", K6 and K7). Under mismatch the KLU transient stopped at the kick in 2 of 4 samples and read a ring ratio
+1.33 % low in a third, so the transient runs on Sparse 1.3 and KLU serves only the code search.
