@@ -186,10 +186,10 @@ let bit = floor($qi / 4) - 2 * floor($qi / 8)
 alter @eq2[gain] = $&bit
 let bit = floor($qi / 8) - 2 * floor($qi / 16)
 alter @eq3[gain] = $&bit
-* sign of Im(H) at 2 MHz at this gcode
+* sign of Im(H) at 2 MHz at this gcode; one point is a scalar, so it takes no index
 ac lin 1 2e6 2e6
 let hr = imag(v(outp) - v(outn))
-if hr[0] * $ksign < 0
+if hr * $ksign < 0
 let nflips = $flips + 1
 set flips = $&nflips
 end

@@ -724,7 +724,8 @@ top (commit 9870a3f), and K13 while the cell benches were made cheaper.
      - medium
      - The nodesets hold the input stage's tail and the negative conductance's tail, the latter at ``qcode`` 8,
        since ``qcode`` is altered and the tail moves by about 0.1 V over the codes.
-     - ``trim`` and ``supply`` at ff, -40 C, 1.62 V (see the closing runs below).
+     - ``trim`` and ``supply`` at ff, -40 C, 1.62 V with the benches of commit fe20f43: no stepped point (trim codes
+       4, 16, 3, Q 30.96, tuned 1; ``build/study/v3_*_ff_cold_low``).
    * - K9
      - ``tune`` checked only its first operating point, though it solves a fresh one at every ``gcode`` and
        ``fcode``. No failing case was built.

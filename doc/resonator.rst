@@ -113,11 +113,13 @@ ngspice on every such node but the loops' trim gates (within 17 mV) at tt and at
 Results
 -------
 
-Figures on the extracted top. The ``tune``, ``trim`` and ``supply`` figures at the three corners are from
-``signoff sim`` runs of the benches of commit 9870a3f (``build/study/klu_*``), which solved every operating point
-without gmin or source stepping; they equal the earlier runs of the plain decks of commit fb5500a to the printed
-digits, but for ``cm_ringing`` at fast_cold (below). The Monte Carlo is from a ``signoff run`` of the benches of
-commit f2af22d (40 samples at tt, 1.62 V). The CI run prints its own figures.
+Figures on the extracted top, from ``signoff sim`` runs that solved every operating point without gmin or source
+stepping: ``trim`` from the benches of commit fe20f43 (``build/study/v3_mc2``), ``tune`` and ``supply`` from those
+of commit 9870a3f (``build/study/klu_*``), whose ``tune`` differs only by the 2 MHz checks. ``tune`` and ``supply``
+equal the earlier runs of the plain decks of commit fb5500a to the printed digits. The ``trim`` ring ratios read
+higher than before, because the transient now runs at a 2 ns step from a converged operating point (design review,
+K7). The Monte Carlo is from a ``signoff run`` of the benches of commit f2af22d (40 samples at tt, 1.62 V). The CI
+run prints its own figures.
 
 .. list-table::
    :header-rows: 1
@@ -149,19 +151,19 @@ commit f2af22d (40 samples at tt, 1.62 V). The CI run prints its own figures.
      - 0.105
    * - ``q_settable``, ``q_step`` (``trim.q``)
      - 30 to 45
-     - 31.16
+     - 31.17
      - 31.70
      - 31.92
    * - ``ringing`` (``trim.ring_ratio``)
      - at most 0.05
-     - 0.0017
      - 0.0018
-     - 0.0019
+     - 0.0021
+     - 0.0021
    * - ``cm_ringing`` (``trim.cm_ring_ratio``)
      - at most 0.05
-     - 0.0295
+     - 0.0291
      - 0.0251
-     - 0.0197
+     - 0.0199
    * - ``noise`` (``trim.vn_nv``)
      - at most 30 nV/rtHz
      - 14.65
@@ -188,10 +190,11 @@ commit f2af22d (40 samples at tt, 1.62 V). The CI run prints its own figures.
      -
      -
 
-At fast_cold, ``cm_ring_ratio`` read 0.0088 with the earlier nodesets and reads 0.0197 with the tool's, at the
-same codes and with operating points that differ by under 0.1 mV. It is node B's common mode, whose kick reaches it
-only through the gyrators (0.64 mV peak), so the ratio is set by about 13 uV left over the last microsecond, and a
-tighter ``reltol`` (1e-5) did not move it (``build/scratch/drift``).
+At fast_cold, ``cm_ring_ratio`` read 0.0088 in the earlier runs, whose transient started from an operating point
+solved to ngspice's default tolerance. It is node B's common mode, whose kick reaches it only through the gyrators
+(0.64 mV peak), so the ratio is set by some 13 uV left over the last microsecond, and the residue of an unconverged
+operating point (82 uV at a trim gate) relaxed into that tail and partly cancelled it. From a converged point it
+reads 0.0197 at 1 ns and 0.0199 at 2 ns (design review, K7).
 
 The trimmed codes were ``gcode`` 5, ``fcode`` 1, ``qcode`` 3 at tt; 10, 15, 4 at slow_hot; 3, 24, 3 at fast_cold.
 In the Monte Carlo, ``gcode`` ran from 5 to 6 and ``qcode`` from 3 to 4, Q from 30.0 to 32.5 and the fc error up to
@@ -207,12 +210,11 @@ Slow and cold crossing
 
 The crossing at ss, -40 C, 1.62 V with nominal passives was run once outside CI, with ``signoff sim`` from a
 scratch configuration (``build/scratch/ss_cold.toml``) that includes ``signoff/resonator.toml`` and adds the
-corner, on the benches of commit 9870a3f. Before this commit every operating point there fell into gmin stepping,
-the kit varactor's ``log(cosh)`` overflowed and ``tune`` had not finished after 30 minutes. Now every operating
-point of the three benches converges without gmin or source stepping. The KLU transient of ``trim`` stops at its
-first time point there ("Timestep too small" at a varactor's inner node), so the command ran the deck again on
-Sparse 1.3 (``sparse_rerun = 1``). The figures are those of the second run, whose log holds no ngspice error; the
-stopped run's log (``run_klu.log``) holds that one message.
+corner, on the benches of commit fe20f43 (``build/study/v3_*``). Before this work every operating point there fell
+into gmin stepping, the kit varactor's ``log(cosh)`` overflowed and ``tune`` had not finished after 30 minutes. Now
+every operating point of the three benches converges without gmin or source stepping, and no log holds an ngspice
+error. (At commit 9870a3f, whose transient ran on KLU, the ``trim`` transient stopped at its first point there and
+ran again on Sparse 1.3; the transient now runs on Sparse 1.3.)
 
 .. list-table::
    :header-rows: 1
@@ -224,14 +226,15 @@ stopped run's log (``run_klu.log``) holds that one message.
      - fc 14.46 to 48.62 MHz, largest in-band step 0.269 %
      - 173 s
    * - ``trim``
-     - codes 4, 7, 3; fc error 0.097 %; Q 31.69; ring ratio 0.0018; common-mode ring ratio 0.0273; noise
+     - codes 4, 7, 3; fc error 0.097 %; Q 31.70; ring ratio 0.0020; common-mode ring ratio 0.0272; noise
        11.98 nV/rtHz; tuned 1
-     - 146 s, of which the stopped KLU run is part
+     - 76 s
    * - ``supply``
      - 0.442 mA; slice tails 3.237 uA with their sources at 0.266 V; input tail 129.0 uA at 0.267 V
      - 3 s
 
-Every figure meets its row. The wall times were taken with six benches running at once on an eight-core machine.
+Every figure meets its row. The wall times were taken with seven benches and a CI run sharing an eight-core
+machine.
 The load gates sit at 0.379 V, which the tool's nodesets give within 0.4 mV.
 
 What is not run

@@ -71,7 +71,11 @@ def run_in(deck_text, folder, deck_name, log_name, init=INIT, timeout=None, vara
     deck = folder / deck_name
     deck.write_text(deck_text)
     try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE,
+        # Flush ngspice's output a line at a time where its notes share the stream, so they keep their place
+        command = ["ngspice", "-b", deck.name]
+        if merge and shutil.which("stdbuf"):
+            command = ["stdbuf", "-oL", *command]
+        done = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE,
                               stderr=subprocess.STDOUT if merge else subprocess.PIPE, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
         raise SpiceError(f"ngspice timed out after {timeout} s in {folder}") from None
