@@ -210,7 +210,8 @@ Slow and cold crossing
 
 The crossing at ss, -40 C, 1.62 V with nominal passives was run once outside CI, with ``signoff sim`` from a
 scratch configuration (``build/scratch/ss_cold.toml``) that includes ``signoff/resonator.toml`` and adds the
-corner, on the benches of commit fe20f43 (``build/study/v3_*``). Before this work every operating point there fell
+corner, on the benches of commit fe20f43 (``trim`` and ``supply``, ``build/study/v3_*``) and e6eae0f (``tune``,
+``build/study/v4_tune_ss_cold``). Before this work every operating point there fell
 into gmin stepping, the kit varactor's ``log(cosh)`` overflowed and ``tune`` had not finished after 30 minutes. Now
 every operating point of the three benches converges without gmin or source stepping, and no log holds an ngspice
 error. (At commit 9870a3f, whose transient ran on KLU, the ``trim`` transient stopped at its first point there and
@@ -223,8 +224,8 @@ ran again on Sparse 1.3; the transient now runs on Sparse 1.3.)
      - figures at ss, -40 C, 1.62 V
      - ngspice wall time
    * - ``tune``
-     - fc 14.46 to 48.62 MHz, largest in-band step 0.269 %
-     - 173 s
+     - fc 14.46 to 48.62 MHz, largest in-band step 0.268 %, no sign change at 2 MHz
+     - 146 s
    * - ``trim``
      - codes 4, 7, 3; fc error 0.097 %; Q 31.70; ring ratio 0.0020; common-mode ring ratio 0.0272; noise
        11.98 nV/rtHz; tuned 1
