@@ -752,6 +752,14 @@ top (commit 9870a3f), and K13 while the cell benches were made cheaper.
      - None here: it fails loudly and names ``design/corners.toml``. The crossing study stays open
        (``release:study:crossings``).
      - ``tests/test_bench.py`` (an untabulated process fails).
+   * - K14
+     - CI on two cores took 87 minutes against 60 (U2, V1): pytest 606 s, cell benches 764 s, and a sign-off of
+       3,717 s in which a trim took about 142 s.
+     - high
+     - K1, K6 and K7 for the benches (a trim now takes 60 to 65 s), each cell simulation run once for the tests
+       and the report, and the tests' own ngspice runs in a pool of one worker a core.
+     - ``.ci/run`` on a clean clone of commit e6eae0f under ``taskset -c 0,1``: 2,014 s, every step's time and the
+       core-second budget in the README ("CI time").
    * - K13
      - The ``cmfb_step`` cell bench read node B's settling 7.8 % off at slow_hot on the schematic, from ngspice's
        default ``reltol``; its operating points, and those of ``cmfb_loop`` and the varactor bank at fast_cold,

@@ -113,13 +113,11 @@ ngspice on every such node but the loops' trim gates (within 17 mV) at tt and at
 Results
 -------
 
-Figures on the extracted top, from ``signoff sim`` runs that solved every operating point without gmin or source
-stepping: ``trim`` from the benches of commit fe20f43 (``build/study/v3_mc2``), ``tune`` and ``supply`` from those
-of commit 9870a3f (``build/study/klu_*``), whose ``tune`` differs only by the 2 MHz checks. ``tune`` and ``supply``
-equal the earlier runs of the plain decks of commit fb5500a to the printed digits. The ``trim`` ring ratios read
-higher than before, because the transient now runs at a 2 ns step from a converged operating point (design review,
-K7). The Monte Carlo is from a ``signoff run`` of the benches of commit f2af22d (40 samples at tt, 1.62 V). The CI
-run prints its own figures.
+Figures on the extracted top, from the CI run of commit e6eae0f (``.ci/run`` on a clean clone under ``taskset -c
+0,1``; README, "CI time"), in which every operating point of all 49 bench runs converged without gmin or source
+stepping and no run had to fall back from KLU. ``tune`` and ``supply`` equal the earlier runs of the plain decks of
+commit fb5500a to the printed digits. The ``trim`` ring ratios read higher than before, because the transient now
+runs at a 2 ns step from a converged operating point (design review, K7).
 
 .. list-table::
    :header-rows: 1
@@ -197,8 +195,9 @@ operating point (82 uV at a trim gate) relaxed into that tail and partly cancell
 reads 0.0197 at 1 ns and 0.0199 at 2 ns (design review, K7).
 
 The trimmed codes were ``gcode`` 5, ``fcode`` 1, ``qcode`` 3 at tt; 10, 15, 4 at slow_hot; 3, 24, 3 at fast_cold.
-In the Monte Carlo, ``gcode`` ran from 5 to 6 and ``qcode`` from 3 to 4, Q from 30.0 to 32.5 and the fc error up to
-0.17 %. ``cm_ring_ratio`` is node B's common mode at tt and slow_hot (0.0047 and 0.0041 for node A alone): the
+In the Monte Carlo (40 samples at tt, 1.62 V), ``gcode`` ran from 5 to 6, ``fcode`` from 0 to 24 and ``qcode`` from 3
+to 4, Q from 30.04 to 32.77, the fc error up to 0.17 %, ``ring_ratio`` from 0.0015 to 0.0025 and ``cm_ring_ratio``
+from 0.024 to 0.030; no sample's search changed the sign at 2 MHz, and each took 54 to 79 s of ngspice time. ``cm_ring_ratio`` is node B's common mode at tt and slow_hot (0.0047 and 0.0041 for node A alone): the
 kick reaches node B only through the gyrators, and B's loop decays at 0.83 to 0.91 per us against A's 2.5.
 
 Tails at the top codes (``supply``): each gyrator slice carries 3.31 to 3.34 uA with its source at 0.338 V

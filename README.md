@@ -156,6 +156,37 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/resonator.toml` mea
 `SIGNOFF OPEN` means that every failure is on the pending list `signoff/pending`, which holds each row of the
 specification, cell, view and fault that is not built or not met yet. No release is cut while it holds a row.
 
+## CI time
+
+CI must end within 60 minutes on a machine with two cores, which gives 7,200 core seconds. The run below is
+`.ci/run` on a clean clone of commit e6eae0f with an empty HOME under `taskset -c 0,1`, which ended `SIGNOFF OPEN`
+with every open item on the pending list and exited 0 in 2,014 s (33.6 minutes). Wall times are those that
+`.ci/run` prints. The benches' core seconds are their run folders' times summed over runs; a step that runs two
+jobs at once is counted at no more than twice its wall time.
+
+| step | wall time | core seconds |
+|---|---|---|
+| netlists and decks | 14 s | 14 |
+| layouts | 5 s | 5 |
+| tables | 47 s | at most 94 |
+| cell benches | 135 s | at most 270 |
+| pytest | 90 s | at most 180 |
+| pair check | 2 s | 2 |
+| gyrator check | 33 s | 33 |
+| sign-off | 1,686 s | at most 3,372 |
+| of which `tune`, 3 runs | | 484 (161 a run) |
+| of which `trim` at the three corners | | 180 (60 a run) |
+| of which `trim`, 40 Monte Carlo samples | | 2,616 (65 a run) |
+| of which `supply`, 3 runs | | 14 |
+| of which DRC, LVS, extraction, the fault and the rest | | at most 78 |
+| convergence | 1 s | 1 |
+| total | 2,014 s | at most 3,971 |
+
+That leaves about 3,200 core seconds (26 minutes on two cores) for the `predict` and `modulator` benches, which
+need about 6 minutes. Before the benches got their nodesets from the tool, ran their search on KLU and their
+transient at 2 ns from a converged operating point, and before each cell simulation ran once for the tests and the
+report, the same run took 87 minutes (pytest 606 s, cell benches 764 s, sign-off 3,717 s, a trim about 142 s).
+
 ## Commands
 
 | command | does |
