@@ -651,7 +651,7 @@ Bench convergence and CI time
 The benches' nodesets, the trim search's check for false operating points and the time of CI were reworked for the
 plan review's U1, U2 and V1 to V3. Rows K1 to K5 were found while the change was written, K6 to K12 by a reviewer who
 had no part in it and who ran four mismatch samples of ``trim``, the three corners and five crossings on the extracted
-top (commit 9870a3f), and K13 while the cell benches were made cheaper.
+top (commit 9870a3f), K13 while the cell benches were made cheaper, and K14 is the CI time that all of it answers.
 
 .. list-table::
    :header-rows: 1
@@ -752,14 +752,6 @@ top (commit 9870a3f), and K13 while the cell benches were made cheaper.
      - None here: it fails loudly and names ``design/corners.toml``. The crossing study stays open
        (``release:study:crossings``).
      - ``tests/test_bench.py`` (an untabulated process fails).
-   * - K14
-     - CI on two cores took 87 minutes against 60 (U2, V1): pytest 606 s, cell benches 764 s, and a sign-off of
-       3,717 s in which a trim took about 142 s.
-     - high
-     - K1, K6 and K7 for the benches (a trim now takes 60 to 65 s), each cell simulation run once for the tests
-       and the report, and the tests' own ngspice runs in a pool of one worker a core.
-     - ``.ci/run`` on a clean clone of commit e6eae0f under ``taskset -c 0,1``: 2,014 s, every step's time and the
-       core-second budget in the README ("CI time").
    * - K13
      - The ``cmfb_step`` cell bench read node B's settling 7.8 % off at slow_hot on the schematic, from ngspice's
        default ``reltol``; its operating points, and those of ``cmfb_loop`` and the varactor bank at fast_cold,
@@ -768,6 +760,14 @@ top (commit 9870a3f), and K13 while the cell benches were made cheaper.
      - The common-mode loop benches run with ``reltol`` 1e-5 on KLU and with nodesets that follow the supply and
        the code; the varactor wells start low. ``doc/cell_bench.rst`` was regenerated.
      - ``make cellbench`` (385 stepped points before, 43 after, all in the 1 to 3 s gyrator and bias benches).
+   * - K14
+     - CI on two cores took 87 minutes against 60 (U2, V1): pytest 606 s, cell benches 764 s, and a sign-off of
+       3,717 s in which a trim took about 142 s.
+     - high
+     - K1, K6 and K7 for the benches (a trim now takes 60 to 65 s), each cell simulation run once for the tests
+       and the report, and the tests' own ngspice runs in a pool of one worker a core.
+     - ``.ci/run`` on a clean clone of commit e6eae0f under ``taskset -c 0,1``: 2,014 s, every step's time and the
+       core-second budget in the README ("CI time").
 
 Transient step on converged operating points (Sparse 1.3, ``reltol`` 1e-5, trimmed codes, extracted top; change
 against 1 ns):
