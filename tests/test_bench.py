@@ -1,12 +1,11 @@
 # Resonator bench commands, their nodesets and the stepping count
-import subprocess
-import sys
+import os
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 from sawband import bench, corners, operating, pair, spice, supply, tables
+from command import sawband
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -28,11 +27,6 @@ Note: Dynamic gmin stepping completed
 """
 
 
-def sawband(*arguments, env=None):
-    done = subprocess.run([sys.executable, "-m", "sawband", *arguments], cwd=ROOT, capture_output=True, text=True,
-                          env=env)
-    print(f"sawband {' '.join(arguments)}: exit {done.returncode}\n{done.stdout}{done.stderr}")
-    return done.returncode, done.stdout, done.stderr
 
 
 # Stepping count
@@ -250,7 +244,7 @@ def test_supply_bench_converges_at_once_and_matches_the_tool(root, tmp_path, cel
 
 
 def test_command_outside_the_sign_off_fails(root):
-    env = {key: value for key, value in __import__("os").environ.items() if not key.startswith("SIGNOFF_")}
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     code, _, err = sawband("bench", "supply", env=env)
     assert code == 2 and "not set" in err
 

@@ -2,14 +2,13 @@
 import math
 import os
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from sawband import resonance, spice
+from command import sawband
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -63,12 +62,6 @@ def tran(runs, name):
     return resonance.read_trim_tran(runs[f"tran_{name}"] / "trim_tran.data")
 
 
-def sawband(*arguments, env=None):
-    """Run the command as the sign-off does and give (exit code, stdout, stderr)."""
-    done = subprocess.run([sys.executable, "-m", "sawband", *arguments], cwd=ROOT, capture_output=True, text=True,
-                          env=env)
-    print(f"sawband {' '.join(arguments)}: exit {done.returncode}\n{done.stdout}{done.stderr}")
-    return done.returncode, done.stdout, done.stderr
 
 
 # Files as ngspice writes them

@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from sawband import cmloop, spice, supply
+from command import sawband
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -46,10 +47,6 @@ def write_log(path, **changes):
     return path
 
 
-def sawband(*arguments):
-    done = subprocess.run([sys.executable, "-m", "sawband", *arguments], cwd=ROOT, capture_output=True, text=True)
-    print(f"sawband {' '.join(arguments)}: exit {done.returncode}\n{done.stdout}{done.stderr}")
-    return done.returncode, done.stdout, done.stderr
 
 
 # Netlists
