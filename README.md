@@ -182,8 +182,11 @@ jobs at once is counted at no more than twice its wall time.
 | convergence | 1 s | 1 |
 | total | 2,014 s | at most 3,971 |
 
-That leaves about 3,200 core seconds (26 minutes on two cores) for the `predict` and `modulator` benches, which
-need about 6 minutes. Before the benches got their nodesets from the tool, ran their search on KLU and their
+A second run, of commit 69c599d (which changes only tests and documents), exited 0 in 2,316 s (38.6 minutes): the
+same steps took 15, 6, 55, 125, 86, 1, 31 and 1,994 s, and the benches 3,240 s (`trim`, 75 s a run), 518 s (`tune`)
+and 12 s (`supply`) of run time, so a run varies by about 15 % on the same machine. Even at the slower run, about
+2,700 core seconds (21 minutes on two cores) are left for the `predict` and `modulator` benches, which need about 6
+minutes. Before the benches got their nodesets from the tool, ran their search on KLU and their
 transient at 2 ns from a converged operating point, and before each cell simulation ran once for the tests and the
 report, the same run took 87 minutes (pytest 606 s, cell benches 764 s, sign-off 3,717 s, a trim about 142 s).
 
