@@ -510,10 +510,11 @@ figures of the last column are from the runs named there.
        bench of the resonator top, which runs the Monte Carlo samples.
      - ``tests/test_cmloop.py``; the ``trim`` bench (not written yet).
    * - G5
-     - Start-up takes about 10 us, longer with the slower trim path.
+     - After power-up the common modes settle in tens of microseconds, longest at slow_hot, and fc reads low until
+       then.
      - low
-     - None needed in the benches, which start from the operating point. Noted in the README.
-     - Read.
+     - None: the benches start from the operating point. Noted in the README.
+     - None; no bench ramps the supply.
    * - G6
      - Mtrim had little room downwards: at sf, 1.62 V, 125 C one mismatch sample used 85 to 89 % of it. If it cuts
        off, the offset falls back to about -90 mV.

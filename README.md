@@ -331,7 +331,9 @@ own gate voltage at every code and corner and keeps the amplifier's output pole 
 transconductance and carries no DC current. A slow path (a pair of nfet W 1 um, L 16 um into a PMOS mirror and a
 1 pF MIM) trims the output diode's current through a long nfet, so the DC loop gain is about 60 dB and the node's
 offset from `vcm` is a few mV. The node's capacitance to vss is the loop's dominant pole. Each loop draws about 55 uA.
-The slow path takes several microseconds to settle after power-up or a large common-mode kick.
+After power-up or a large common-mode kick, the common modes of nodes A and B settle through the slow path in
+tens of microseconds, longest at slow_hot, and fc reads low until they have, so set or search the codes only after
+that.
 
 The `cmfb_loop` bench joins every cell as the top will, with the 0.25 pF loads and the input stage driven from a copy
 of `vcm`, and breaks each loop in turn at its amplifier's output with the probe below, at `gcode` 0 and 15 and
